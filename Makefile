@@ -1,0 +1,63 @@
+# ============================================================================
+# Makefile                          build, tests and sign-off of the tile
+# ============================================================================
+
+LOGIC    := build/logic
+IVERILOG := iverilog -g2012 -I tb
+BENCHES  := function ramp linearity noise overflow power stability startup calibration model
+
+CONTROLLER := rtl/calibration_controller.sv
+MODEL      := model/integrator_model.sv
+
+.PHONY: all logic test check-logic typical signoff clean
+
+all: logic
+
+# ----------------------------------------------------------------------------
+# Logic images for Icarus and d_cosim
+# ----------------------------------------------------------------------------
+logic: $(LOGIC)/calibration_tb $(LOGIC)/reset_tb $(LOGIC)/search_tb $(LOGIC)/trial_tb \
+       $(LOGIC)/controller_cosim.vvp
+
+$(LOGIC):
+	mkdir -p $@
+
+$(LOGIC)/calibration_tb: $(CONTROLLER) $(MODEL) tb/calibration_tb.sv | $(LOGIC)
+	$(IVERILOG) -o $@ $^
+
+$(LOGIC)/reset_tb: $(CONTROLLER) tb/calibration_tb.sv | $(LOGIC)
+	$(IVERILOG) -DRESET_TEST -o $@ $^
+
+$(LOGIC)/search_tb: $(CONTROLLER) $(MODEL) tb/search_tb.sv tb/model_settings.svh | $(LOGIC)
+	$(IVERILOG) -o $@ $(filter %.sv,$^)
+
+$(LOGIC)/trial_tb: $(MODEL) tb/trial_tb.sv tb/model_settings.svh | $(LOGIC)
+	$(IVERILOG) -o $@ $(filter %.sv,$^)
+
+$(LOGIC)/controller_cosim.vvp: tb/controller_cosim.sv $(CONTROLLER) | $(LOGIC)
+	$(IVERILOG) -s controller_cosim -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+test: logic
+	python3 -m pytest -q tests
+	$(MAKE) --no-print-directory check-logic
+
+check-logic: logic
+	vvp -n $(LOGIC)/calibration_tb | tee $(LOGIC)/calibration_tb.log | tail -n 1
+	grep -qx 'failures = 0' $(LOGIC)/calibration_tb.log
+	vvp -n $(LOGIC)/reset_tb | tee $(LOGIC)/reset_tb.log | tail -n 1
+	grep -qx 'unknown_outputs = 0' $(LOGIC)/reset_tb.log
+
+# ----------------------------------------------------------------------------
+# Benches at typical, and the whole sign-off
+# ----------------------------------------------------------------------------
+typical: logic
+	for bench in $(BENCHES); do signoff sim signoff/cuetau.toml $$bench --corner tt || exit 1; done
+
+signoff: logic
+	signoff run signoff/cuetau.toml
+
+clean:
+	rm -rf build

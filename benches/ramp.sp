@@ -1,0 +1,55 @@
+ramp: open-loop ramps of the whole tile for tau, loss and offset
+* ============================================================================
+* ramp.sp                           open-loop ramp fit, loss and offset
+* ============================================================================
+.include ../spice/integrator_tile.spice
+.include stimulus.spice
+
+.param word=563 ib=0.55u xramp=0.25u
+.csparam xramp={xramp}
+
+* ----------------------------------------------------------------------------
+* Supplies, bias and logic
+* ----------------------------------------------------------------------------
+Vdd   vdd  0 {vdd}
+Ibias vdd  ibias 1u
+Rbias vdd  ibias 1g
+Vclk  clk  0 0
+Vrst  rstd 0 PWL(0 {vdd} 4u {vdd} 4.01u 0 7u 0 7.01u {vdd} 10u {vdd} 10.01u 0)
+Rrst  rstd rst 1k
+xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
+
+* ----------------------------------------------------------------------------
+* Tile, loaded by the next tile's input
+* ----------------------------------------------------------------------------
+xtile vdd 0 ibias clk rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
+Vop   loadp outp 0
+Von   loadn outn 0
+xnextp vdd 0 loadp next_stage
+xnextn vdd 0 loadn next_stage
+
+* ----------------------------------------------------------------------------
+* Class-A drive, steps raised during reset
+* ----------------------------------------------------------------------------
+Ixp inp 0 PWL(0 {ib} 1u {ib} 1.01u {ib+xramp/2} 7.1u {ib+xramp/2} 7.11u {ib-xramp/2})
+Rxp inp 0 100meg
+Ixn inn 0 PWL(0 {ib} 1u {ib} 1.01u {ib-xramp/2} 7.1u {ib-xramp/2} 7.11u {ib+xramp/2})
+Rxn inn 0 100meg
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save i(Vop) i(Von)
+tran 5n 13u
+let y = i(Vop) - i(Von)
+let x_neg = -xramp
+wrdata ramp.dat y
+echo "t_pos_start 4.3e-6" > ramp.par
+echo "t_pos_stop 7e-6" >> ramp.par
+echo "t_neg_start 10.3e-6" >> ramp.par
+echo "t_neg_stop 13e-6" >> ramp.par
+echo "x_pos $&xramp" >> ramp.par
+echo "x_neg $&x_neg" >> ramp.par
+.endc
+.end

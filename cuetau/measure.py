@@ -1,0 +1,352 @@
+# ==============================================================================
+# measure.py  Figures from the integrator tile testbench records
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+FULL_SCALE          = 1e-6    # A, differential
+SETTLED_FRACTION    = 0.05    # tail of the record averaged for the final value
+SETTLED_HOLD        = 1e-6    # s, record needed after settling
+MINIMUM_FIT_SAMPLES = 4
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Record helpers
+# ------------------------------------------------------------------------------
+
+def check_record(scale, values, minimum=2):
+    scale = np.asarray(scale, dtype=float)
+    values = np.asarray(values)
+    if scale.ndim != 1 or scale.shape != values.shape:
+        raise MeasurementError("scale and values differ in shape")
+    if len(scale) < minimum:
+        raise MeasurementError(f"{len(scale)} samples, at least {minimum} needed")
+    if not (np.all(np.isfinite(scale)) and np.all(np.isfinite(values))):
+        raise MeasurementError("record holds a value that is not finite")
+    if np.any(np.diff(scale) < 0):
+        raise MeasurementError("scale is not ascending")
+    return scale, values
+
+
+def check_vectors(frequency, *vectors):
+    for values in vectors:
+        check_record(frequency, values)
+    return np.asarray(frequency, dtype=float), [np.asarray(values) for values in vectors]
+
+
+def cumulative_integral(time, values):
+    areas = 0.5 * (values[1:] + values[:-1]) * np.diff(time)
+    return np.concatenate(([0.0], np.cumsum(areas)))
+
+
+def interval(time, values, start, stop):
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasurementError(f"interval {start:g} s to {stop:g} s is outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    return points, np.interp(points, time, values)
+
+
+def mean_over(time, values, start, stop):
+    points, samples = interval(time, values, start, stop)
+    return cumulative_integral(points, samples)[-1] / (stop - start)
+
+
+def require_positive(**values):
+    for name, value in values.items():
+        if not value > 0:
+            raise MeasurementError(f"{name} = {value:g} is not positive")
+
+
+# ------------------------------------------------------------------------------
+# Unity-feedback step (function bench)
+# ------------------------------------------------------------------------------
+
+def step_area(time, y, t_step):
+    time, y = check_record(time, y)
+    end = time[-1]
+    tail_start = end - SETTLED_FRACTION * (end - time[0])
+    if not time[0] <= t_step < tail_start:
+        raise MeasurementError(f"step at {t_step:g} s leaves no settled tail in the record")
+
+    y_final = mean_over(time, y, tail_start, end)
+    if y_final == 0:
+        raise MeasurementError("final value is zero")
+
+    points, samples = interval(time, y, t_step, end)
+    tau = cumulative_integral(points, 1 - samples / y_final)[-1]
+    return tau, y_final
+
+
+def function(time, y, t_step, x_step, nphit, capacitance, i_tune):
+    require_positive(nphit=nphit, c=capacitance, i_tune=i_tune)
+    tau, y_final = step_area(time, y, t_step)
+    tau_expected = nphit * capacitance / i_tune
+    return {
+        "tau_ratio":       tau / tau_expected,
+        "tau_us":          tau * 1e6,
+        "final_error_pct": 100 * abs(y_final - x_step) / FULL_SCALE,
+        "tau_expected_us": tau_expected * 1e6,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Open-loop ramps (ramp bench)
+# ------------------------------------------------------------------------------
+
+def ode_fit(time, y, start, stop):
+    # Fit the integral form y(t) - y(t0) = a*(t - t0) + b*integral(y dt) by
+    # least squares, so uneven time steps need no derivative estimate.
+    time, y = check_record(time, y)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < MINIMUM_FIT_SAMPLES:
+        raise MeasurementError(f"fewer than {MINIMUM_FIT_SAMPLES} samples "
+                               f"from {start:g} s to {stop:g} s")
+    t, v = time[inside], y[inside]
+
+    design = np.column_stack((t - t[0], cumulative_integral(t, v)))
+    norms = np.linalg.norm(design, axis=0)
+    if np.any(norms == 0):
+        raise MeasurementError(f"window {start:g} s to {stop:g} s has no extent")
+    solution, _, rank, _ = np.linalg.lstsq(design / norms, v - v[0], rcond=None)
+    if rank < 2:
+        raise MeasurementError(f"window {start:g} s to {stop:g} s does not fix both terms")
+
+    slope, rate = solution / norms
+    return slope, rate
+
+
+def ramp_law(slope_pos, rate_pos, slope_neg, rate_neg, x_pos, x_neg):
+    # dy/dt = (x + e - g*y)/tau gives a = (x + e)/tau and b = -g/tau
+    if slope_pos == slope_neg:
+        raise MeasurementError("both ramps have the same slope")
+    tau = (x_pos - x_neg) / (slope_pos - slope_neg)
+    if not tau > 0:
+        raise MeasurementError(f"time constant {tau:g} s is not positive")
+
+    offset = 0.5 * tau * (slope_pos + slope_neg) - 0.5 * (x_pos + x_neg)
+    loss = -0.5 * tau * (rate_pos + rate_neg)
+    return tau, offset, loss
+
+
+def ramp(time, y, window_pos, window_neg, x_pos, x_neg):
+    slope_pos, rate_pos = ode_fit(time, y, *window_pos)
+    slope_neg, rate_neg = ode_fit(time, y, *window_neg)
+    tau, offset, loss = ramp_law(slope_pos, rate_pos, slope_neg, rate_neg, x_pos, x_neg)
+    return {
+        "loss":       loss,
+        "offset_pct": 100 * offset / FULL_SCALE,
+        "tau_us":     tau * 1e6,
+        "ugf_khz":    1e-3 / (2 * math.pi * tau),
+    }
+
+
+# ------------------------------------------------------------------------------
+# Overflow flags (overflow bench)
+# ------------------------------------------------------------------------------
+
+def switch_point(y, flag, level):
+    high = flag > level
+    edges = np.flatnonzero(high[1:] != high[:-1])
+    if len(edges) == 0:
+        raise MeasurementError("flag never switches")
+    if len(edges) > 1:
+        raise MeasurementError(f"flag switches {len(edges)} times")
+
+    index = edges[0]
+    if high[index]:
+        raise MeasurementError("flag falls where it must rise")
+    fraction = (level - flag[index]) / (flag[index + 1] - flag[index])
+    return y[index] + fraction * (y[index + 1] - y[index])
+
+
+def overflow_sweeps(up_y, up_flag, down_y, down_flag, vdd):
+    """Thresholds from two sweeps out of the middle, so each flag is read on its rise."""
+    require_positive(vdd=vdd)
+    records = []
+    for y, flag, rising in ((up_y, up_flag, True), (down_y, down_flag, False)):
+        y, flag = np.asarray(y, dtype=float), np.asarray(flag, dtype=float)
+        if y.shape != flag.shape or len(y) < 2:
+            raise MeasurementError("a sweep's columns differ in length or hold one point")
+        if not (np.all(np.isfinite(y)) and np.all(np.isfinite(flag))):
+            raise MeasurementError("a sweep holds a value that is not finite")
+        order = np.argsort(y if rising else -y, kind="stable")
+        records.append((y[order], flag[order]))
+    y_pos = switch_point(*records[0], vdd / 2)
+    y_neg = switch_point(*records[1], vdd / 2)
+    if not (y_pos > 0 and y_neg < 0):
+        raise MeasurementError(f"thresholds at {y_pos:g} A and {y_neg:g} A lie on the wrong side of zero")
+    return {
+        "positive_pct": 100 * y_pos / FULL_SCALE,
+        "negative_pct": 100 * abs(y_neg) / FULL_SCALE,
+    }
+
+
+# ------------------------------------------------------------------------------
+# Trial flag delay (calibration and model benches)
+# ------------------------------------------------------------------------------
+
+def first_crossing(time, values, level, after, rising):
+    """First time after the given one at which values pass the level in the given sense."""
+    later = time >= after
+    time, values = time[later], values[later]
+    above = values > level if rising else values < level
+    if len(above) < 2 or above[0]:
+        raise MeasurementError(f"{'above' if rising else 'below'} {level:g} already at {after:g} s, or no record after it")
+    index = np.flatnonzero(above)
+    if len(index) == 0:
+        raise MeasurementError(f"never passes {level:g} after {after:g} s")
+    index = index[0]
+    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
+    return time[index - 1] + fraction * (time[index] - time[index - 1])
+
+
+def flag_delays(time, y, flag_pos, flag_neg, release_pos, release_neg, th_pos, th_neg, vdd):
+    """Delay from the static threshold crossing to each flag, in a two-half trial."""
+    require_positive(th_pos=th_pos, th_neg=th_neg, vdd=vdd)
+    time, y = check_record(time, y)
+    _, flag_pos = check_record(time, flag_pos)
+    _, flag_neg = check_record(time, flag_neg)
+    if not release_pos < release_neg:
+        raise MeasurementError("the negative half must follow the positive one")
+
+    cross_pos = first_crossing(time, y, th_pos, release_pos, rising=True)
+    rise_pos = first_crossing(time, flag_pos, vdd / 2, release_pos, rising=True)
+    cross_neg = first_crossing(time, y, -th_neg, release_neg, rising=False)
+    rise_neg = first_crossing(time, flag_neg, vdd / 2, release_neg, rising=True)
+    if not (rise_pos < release_neg and cross_pos < release_neg):
+        raise MeasurementError("the positive half did not overflow before the negative one began")
+    return {
+        "delay_pos_ns": 1e9 * (rise_pos - cross_pos),
+        "delay_neg_ns": 1e9 * (rise_neg - cross_neg),
+        "time_pos_us":  1e6 * (rise_pos - release_pos),
+        "time_neg_us":  1e6 * (rise_neg - release_neg),
+    }
+
+
+# ------------------------------------------------------------------------------
+# DAC law from two ramp fits (calibration and model benches)
+# ------------------------------------------------------------------------------
+
+def tuning_law(words, taus, i_lsb):
+    """k_tau and i_zero of tau = k_tau/(i_lsb*word + i_zero) through two points."""
+    if len(words) != 2 or len(taus) != 2 or words[0] == words[1]:
+        raise MeasurementError("the law needs two fits at two different words")
+    require_positive(tau_low=taus[0], tau_high=taus[1], i_lsb=i_lsb)
+    slope = (1 / taus[1] - 1 / taus[0]) / (words[1] - words[0])
+    if slope <= 0:
+        raise MeasurementError("tau does not fall as the word rises")
+    k_tau = i_lsb / slope
+    return {"k_tau": k_tau, "i_zero": k_tau / taus[0] - i_lsb * words[0]}
+
+
+# ------------------------------------------------------------------------------
+# Start-up settling (startup bench)
+# ------------------------------------------------------------------------------
+
+def settle_time(time, y, t_release, y_target, band):
+    require_positive(band=band)
+    time, y = check_record(time, y)
+    if not time[0] <= t_release < time[-1]:
+        raise MeasurementError(f"release at {t_release:g} s is outside the record")
+
+    after = time >= t_release
+    t, deviation = time[after], y[after] - y_target
+    outside = np.flatnonzero(np.abs(deviation) > band)
+
+    settled = t_release
+    if len(outside):
+        last = outside[-1]
+        if last == len(t) - 1:
+            raise MeasurementError("output never settles within the band")
+        edge = math.copysign(band, deviation[last])
+        fraction = (edge - deviation[last]) / (deviation[last + 1] - deviation[last])
+        settled = t[last] + fraction * (t[last + 1] - t[last])
+
+    if time[-1] - settled < SETTLED_HOLD:
+        raise MeasurementError(f"record ends {(time[-1] - settled) * 1e6:.3g} us after settling")
+    return settled - t_release
+
+
+def startup(time, y, t_release, y_target, band):
+    return {"settle_us": settle_time(time, y, t_release, y_target, band) * 1e6}
+
+
+# ------------------------------------------------------------------------------
+# Loop stability (stability bench)
+# ------------------------------------------------------------------------------
+
+def crossover(frequency, gain):
+    # T is real and positive at low frequency for negative feedback, so the
+    # margin is 180 degrees plus the unwrapped phase where |T| falls through 1.
+    frequency, gain = check_record(frequency, gain)
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequencies are not positive and strictly ascending")
+
+    magnitude = np.abs(gain)
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    falls = np.flatnonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))
+    if len(falls) == 0:
+        raise MeasurementError("loop gain magnitude never falls through 1")
+
+    # crossover interpolated in log magnitude and log frequency
+    index = falls[0]
+    above, below = magnitude[index], magnitude[index + 1]
+    if below == 0:
+        raise MeasurementError(f"loop gain is zero at {frequency[index + 1]:g} Hz")
+    fraction = math.log(above) / math.log(above / below)
+    crossing = phase[index] + fraction * (phase[index + 1] - phase[index])
+    unity = frequency[index] * (frequency[index + 1] / frequency[index]) ** fraction
+    return unity, 180 + crossing
+
+
+def phase_margin(frequency, gain):
+    return crossover(frequency, gain)[1]
+
+
+def two_node_loop_gain(frequency, v1a, v2a, v1b, v2b):
+    # T = -(y12*y21)/(y11*y22) with Y = Z^-1, positive at low frequency for negative feedback
+    # The determinant of Z cancels from that ratio, so T is taken from Z
+    # directly and a nearly singular Z costs no precision.
+    frequency, (z11, z21, z12, z22) = check_vectors(frequency, v1a, v2a, v1b, v2b)
+    driving = z11 * z22
+    if np.any(driving == 0):
+        raise MeasurementError("a driving-point impedance is zero")
+    return -(z12 * z21) / driving
+
+
+def tian_loop_gain(frequency, v1, i1, v2, i2):
+    # Vi has its + terminal on x (Vi x y) and Ii pushes current into x
+    # (Ii 0 x), with x on either side of the break and i1, i2 the ngspice
+    # branch current of Vi. Any other orientation gives a wrong T, not just
+    # one of opposite sign.
+    frequency, (v1, i1, v2, i2) = check_vectors(frequency, v1, i1, v2, i2)
+    ratio = 2 * (i1 * v2 - v1 * i2) + v1 + i2
+    infinite = np.flatnonzero(ratio == 1)
+    if len(infinite):
+        raise MeasurementError(f"loop gain is infinite at {frequency[infinite[0]]:g} Hz")
+    # same as -1/(1 - 1/ratio), without the division by a zero ratio
+    return ratio / (1 - ratio)
+
+
+def stability(regulators, cmfb):
+    if not regulators or not cmfb:
+        raise MeasurementError("a regulator or common-mode loop gain is missing")
+    return {
+        "regulator_margin_deg": min(phase_margin(frequency, gain) for frequency, gain in regulators),
+        "cmfb_margin_deg":      min(phase_margin(frequency, gain) for frequency, gain in cmfb),
+    }
+
+
+def loop_record(name, frequency, gain):
+    unity, margin = crossover(frequency, gain)
+    return {
+        f"margin_{name}_deg":    margin,
+        f"crossover_{name}_khz": unity * 1e-3,
+    }

@@ -1,0 +1,134 @@
+# ==============================================================================
+# post.py  Command line printing figures from a bench run folder
+# ==============================================================================
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from cuetau import measure
+from cuetau.data import DataError, read_parameters, read_waveform
+from cuetau.measure import MeasurementError
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def function_bench(folder):
+    wave = read_waveform(folder / "function.dat")
+    keys = ("t_step", "x_step", "nphit", "c", "i_tune")
+    par = read_parameters(folder / "function.par", keys)
+    return measure.function(wave.scale, wave.real("y"), *(par[key] for key in keys))
+
+
+def ramp_bench(folder):
+    wave = read_waveform(folder / "ramp.dat")
+    par = read_parameters(folder / "ramp.par", ("t_pos_start", "t_pos_stop", "t_neg_start",
+                                                "t_neg_stop", "x_pos", "x_neg"))
+    window_pos = (par["t_pos_start"], par["t_pos_stop"])
+    window_neg = (par["t_neg_start"], par["t_neg_stop"])
+    return measure.ramp(wave.scale, wave.real("y"), window_pos, window_neg,
+                        par["x_pos"], par["x_neg"])
+
+
+def overflow_bench(folder):
+    up = read_waveform(folder / "overflow_up.dat")
+    down = read_waveform(folder / "overflow_down.dat")
+    par = read_parameters(folder / "overflow.par", ("vdd",))
+    return measure.overflow_sweeps(up.real("y"), up.real("ovf_pos"), down.real("y"), down.real("ovf_neg"),
+                                   par["vdd"])
+
+
+def startup_bench(folder):
+    wave = read_waveform(folder / "startup.dat")
+    par = read_parameters(folder / "startup.par", ("t_release", "y_target", "band"))
+    return measure.startup(wave.scale, wave.real("y"),
+                           par["t_release"], par["y_target"], par["band"])
+
+
+def ac_vectors(wave, names):
+    vectors = [wave.column(name) for name in names]
+    for name, values in zip(names, vectors):
+        if not np.iscomplexobj(values):
+            raise DataError(f"{wave.path}: vector {name!r} is not complex")
+    return vectors
+
+
+def two_node_gain(path):
+    wave = read_waveform(path)
+    vectors = ac_vectors(wave, ("v1a", "v2a", "v1b", "v2b"))
+    return wave.scale, measure.two_node_loop_gain(wave.scale, *vectors)
+
+
+def tian_gain(path):
+    wave = read_waveform(path)
+    vectors = ac_vectors(wave, ("v1", "i1", "v2", "i2"))
+    return wave.scale, measure.tian_loop_gain(wave.scale, *vectors)
+
+
+def stability_bench(folder):
+    regulator_paths = sorted(folder.glob("stability_reg*.dat"))
+    cmfb_paths = sorted(folder.glob("stability_cmfb*.dat"))
+    if not regulator_paths or not cmfb_paths:
+        raise DataError(f"{folder}: a stability_reg*.dat or stability_cmfb*.dat file is missing")
+    regulators = {path.stem: two_node_gain(path) for path in regulator_paths}
+    cmfb = {path.stem: tian_gain(path) for path in cmfb_paths}
+
+    figures = measure.stability(list(regulators.values()), list(cmfb.values()))
+    for name, (frequency, gain) in (regulators | cmfb).items():
+        figures.update(measure.loop_record(name, frequency, gain))
+    return figures
+
+
+BENCHES = {
+    "function":  function_bench,
+    "ramp":      ramp_bench,
+    "overflow":  overflow_bench,
+    "startup":   startup_bench,
+    "stability": stability_bench,
+}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def fail(bench, message):
+    print(f"cuetau.post {bench}: {message}", file=sys.stderr)
+    return 1
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cuetau.post",
+                                     description="Print the figures measured from a bench run.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("folder", nargs="?", help="run folder (default: $SIGNOFF_DIR)")
+    options = parser.parse_args(arguments)
+
+    folder = options.folder or os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        return fail(options.bench, "no folder given and SIGNOFF_DIR is not set")
+    if not Path(folder).is_dir():
+        return fail(options.bench, f"{folder}: not a folder")
+
+    # All figures are computed before any is printed, so a failure prints none.
+    try:
+        figures = BENCHES[options.bench](Path(folder))
+    except (OSError, DataError, MeasurementError) as error:
+        return fail(options.bench, error)
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            return fail(options.bench, f"{name} is not finite")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,109 @@
+* ============================================================================
+* integrator_core.spice             log-domain integrator core with replica
+* ============================================================================
+* Translinear loops M1-M2-M3-M4 and M6-M5-M3-M4 (left), M7-M8-M11-M12 and
+* M10-M9-M11-M12 (right). S2 S4/(S1 S3) = 1/2, so each half integrates
+* k = 1/2 of its differential input and the tile's tau is n*phit*C/I_TUNE.
+* Pairs M1/M2, M3/M4 (and their twins) share sources, so body effect cancels
+* around each loop.
+
+.subckt integrator_core vdd vss ib rst ilp iln irp irn itl itr itx yl yr
+
+* ----------------------------------------------------------------------------
+* Integration capacitors, 4 x 1.25 pF a side
+* ----------------------------------------------------------------------------
+XCL1 capl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCL2 capl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCL3 capl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCL4 capl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCR1 capr vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCR2 capr vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCR3 capr vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCR4 capr vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+
+* ----------------------------------------------------------------------------
+* Regulator compensation, 0.25 pF on each regulated input
+* ----------------------------------------------------------------------------
+* The input node must be the dominant pole of each local loop, because the
+* loop source nodes carry the large low-threshold devices.
+XCC1 ilp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
+XCC2 iln vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
+XCC3 irp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
+XCC4 irn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
+XCC5 itl vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
+XCC6 itr vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
+
+* ----------------------------------------------------------------------------
+* Left half
+* ----------------------------------------------------------------------------
+XM1  ilp  vg   s12  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 25 sq, weak inversion to 1.05 uA
+XM2  d2   capl s12  vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.76 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ S1/8 sets k = S2 S4/(S1 S3) = 1/2
+XM2C capl nb   d2   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58    $ cascode on the tail bias, 0.1 V or more across M2
+XM3  itl  capl s34  vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ S4/4, little gate area on the capacitor
+XM4  yl   vg   s34  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ output, 0.05 to 1.05 uA
+XM5  c5   capl s56  vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.76 ad=5.22 as=5.22 pd=36.58 ps=36.58    $ twin of M2
+XM5C d5   nb   c5   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58    $ twin of M2C, equal drain voltages
+XM6  iln  vg   s56  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ twin of M1
+XM13 s12  ilp  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator, narrow for VGS above s12
+XM14 s34  itl  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
+XM15 s56  iln  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
+XM19 capl d5   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ 100 um2 for offset, W/L 1 for headroom
+XM20 d5   d5   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ diode of the capacitor mirror
+XM23 capl rst  vrst vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ reset switch, about 300 ohm on
+
+* ----------------------------------------------------------------------------
+* Right half
+* ----------------------------------------------------------------------------
+XM7  irp  vg   s78  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ twin of M1
+XM8  d8   capr s78  vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.76 ad=5.22 as=5.22 pd=36.58 ps=36.58    $ twin of M2
+XM8C capr nb   d8   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58    $ twin of M2C
+XM11 itr  capr s1112 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ twin of M3
+XM12 yr   vg   s1112 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twin of M4
+XM9  c9   capr s910 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.76 ad=5.22 as=5.22 pd=36.58 ps=36.58    $ twin of M5
+XM9C d9   nb   c9   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58    $ twin of M5C
+XM10 irn  vg   s910 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ twin of M6
+XM16 s78  irp  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
+XM18 s1112 itr vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
+XM17 s910 irn  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
+XM21 capr d9   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ twin of M19
+XM22 d9   d9   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ twin of M20
+XM24 capr rst  vrst vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ reset switch
+
+* ----------------------------------------------------------------------------
+* Bias copies of I_B
+* ----------------------------------------------------------------------------
+XMB0 ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ diode, pin stays above 0.4 V at ss
+XMB1 vg   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ I_B into the gate level
+XMB2 d4r  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ I_B into the replica output
+
+* ----------------------------------------------------------------------------
+* Loop gate level
+* ----------------------------------------------------------------------------
+* A regular-threshold diode at I_B tracks the low-threshold gate voltage that
+* puts the loop sources near 0.24 V, within 10 mV at every corner, so the
+* regulators keep their saturation margin and M1 to M12 keep theirs.
+XMG  vg   vg   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ W/L 1 sets sources near 0.24 V
+
+* ----------------------------------------------------------------------------
+* Replica half for the reset level
+* ----------------------------------------------------------------------------
+* The diode node itx sits at the capacitor voltage for which M4 carries I_B
+* at the present I_TUNE, so the output leaves reset at y = 0 for every word.
+XMR3 itx  itx  s34r vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ replica of M3, diode
+XMR4 d4r  vg   s34r vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ replica of M4 at I_B
+XMR14 s34r d4r vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ replica of M14
+
+* ----------------------------------------------------------------------------
+* Reset level buffer
+* ----------------------------------------------------------------------------
+* The replica diode alone passes only I_TUNE, which precharges the 10 pF of
+* the two capacitors from 0 V in about 45 us and left the cores dead after a
+* short power-up reset. The buffer slews them at 2 I_B/10 pF instead.
+XMB3 nb   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ I_B for the buffer tail
+XMTD nb   nb   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ tail bias diode, W/L 1/8 lifts nb for the cascodes
+XMT  tail nb   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ tail, 2 I_B
+XMIA bx   itx  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ input pair, low threshold for 0.6 V input
+XMIB vrst vrst tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ feedback side
+XMPA bx   bx   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ mirror load diode
+XMPB vrst bx   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ mirror load, output
+.ends integrator_core

@@ -1,0 +1,53 @@
+// ============================================================================
+// controller_cosim.sv
+// Calibration controller wrapper for ngspice d_cosim
+// ============================================================================
+
+`timescale 1ns/1ps
+
+module controller_cosim #(
+  parameter int RESET_CYCLES = 200,
+  parameter int TARGET       = 573,
+  parameter int TIMEOUT      = 2047,
+  parameter int COUNT_OFFSET = 3
+) (
+  input  wire [5:0]  control,
+  output wire [15:0] status
+);
+
+  // d_cosim maps the first node of a vector to its most significant bit.
+  // control = {rst_n, start, run, ovf_pos, ovf_neg, clk}
+  // status  = {word[9:0], tile_reset, step_pos, step_neg, busy, done, error}
+
+  wire [9:0] word;
+  wire       tile_reset;
+  wire       step_pos;
+  wire       step_neg;
+  wire       busy;
+  wire       done;
+  wire       error;
+
+  calibration_controller #(
+    .RESET_CYCLES (RESET_CYCLES),
+    .TARGET       (TARGET),
+    .TIMEOUT      (TIMEOUT),
+    .COUNT_OFFSET (COUNT_OFFSET)
+  ) core (
+    .clk        (control[0]),
+    .rst_n      (control[5]),
+    .start      (control[4]),
+    .run        (control[3]),
+    .ovf_pos    (control[2]),
+    .ovf_neg    (control[1]),
+    .word       (word),
+    .tile_reset (tile_reset),
+    .step_pos   (step_pos),
+    .step_neg   (step_neg),
+    .busy       (busy),
+    .done       (done),
+    .error      (error)
+  );
+
+  assign status = {word, tile_reset, step_pos, step_neg, busy, done, error};
+
+endmodule

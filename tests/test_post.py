@@ -1,0 +1,210 @@
+# ==============================================================================
+# test_post.py  Tests of the post command line on run folders
+# ==============================================================================
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from cuetau import post
+
+ROOT      = Path(__file__).parent.parent
+REFERENCE = Path(__file__).parent / "cases" / "ngspice"
+LOOPGAIN  = Path(__file__).parent / "cases" / "loopgain"
+FS        = 1e-6
+
+
+def write_waveform(path, names, *columns):
+    lines = ["".join(f" {name:<15s}" for name in names)]
+    lines += ["".join(f" {value: .8e}" for value in row) for row in zip(*columns)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_parameters(path, **values):
+    path.write_text("".join(f"{key} {value:G}\n" for key, value in values.items()))
+
+
+def run(capsys, *arguments):
+    code = post.main(list(arguments))
+    output = capsys.readouterr()
+    figures = {}
+    for line in output.out.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return code, figures, output.err
+
+
+# ------------------------------------------------------------------------------
+# Benches on ngspice output
+# ------------------------------------------------------------------------------
+
+def test_function_reference(capsys):
+    code, figures, _ = run(capsys, "function", str(REFERENCE))
+    assert code == 0
+    assert list(figures) == ["tau_ratio", "tau_us", "final_error_pct", "tau_expected_us"]
+    assert figures["tau_ratio"] == pytest.approx(1.0, rel=2e-3)
+    assert figures["tau_expected_us"] == pytest.approx(1.6)
+    assert figures["final_error_pct"] < 0.01
+
+
+def test_stability_reference(capsys):
+    code, figures, _ = run(capsys, "stability", str(LOOPGAIN))
+    assert code == 0
+    assert list(figures) == [
+        "regulator_margin_deg", "cmfb_margin_deg",
+        "margin_stability_reg1_deg", "crossover_stability_reg1_khz",
+        "margin_stability_reg2_deg", "crossover_stability_reg2_khz",
+        "margin_stability_cmfb_deg", "crossover_stability_cmfb_khz",
+    ]
+    assert figures["margin_stability_reg1_deg"] == pytest.approx(59.44, abs=0.05)
+    assert figures["crossover_stability_reg1_khz"] == pytest.approx(83.74, rel=2e-3)
+    assert figures["margin_stability_reg2_deg"] == pytest.approx(45.28, abs=0.05)
+    assert figures["crossover_stability_reg2_khz"] == pytest.approx(267.5, rel=2e-3)
+    assert figures["margin_stability_cmfb_deg"] == pytest.approx(69.51, abs=0.05)
+    assert figures["crossover_stability_cmfb_khz"] == pytest.approx(77.67, rel=2e-3)
+
+
+@pytest.mark.parametrize("names", [("stability_reg_a", "stability_reg_b"),
+                                   ("stability_reg_b", "stability_reg_a")])
+def test_stability_least_margin(capsys, tmp_path, names):
+    shutil.copy(LOOPGAIN / "stability_reg1.dat", tmp_path / f"{names[0]}.dat")
+    shutil.copy(LOOPGAIN / "stability_reg2.dat", tmp_path / f"{names[1]}.dat")
+    shutil.copy(LOOPGAIN / "stability_cmfb.dat", tmp_path)
+    code, figures, _ = run(capsys, "stability", str(tmp_path))
+    assert code == 0
+    assert figures["regulator_margin_deg"] == pytest.approx(45.28, abs=0.05)
+    assert figures["cmfb_margin_deg"] == pytest.approx(69.51, abs=0.05)
+    assert figures[f"margin_{names[1]}_deg"] == figures["regulator_margin_deg"]
+
+
+def test_stability_needs_cmfb(capsys, tmp_path):
+    shutil.copy(LOOPGAIN / "stability_reg1.dat", tmp_path)
+    code, figures, message = run(capsys, "stability", str(tmp_path))
+    assert code != 0 and not figures
+    assert "stability_cmfb" in message
+
+
+def test_stability_needs_regulator(capsys, tmp_path):
+    shutil.copy(LOOPGAIN / "stability_cmfb.dat", tmp_path)
+    code, figures, message = run(capsys, "stability", str(tmp_path))
+    assert code != 0 and not figures
+    assert "stability_reg" in message
+
+
+@pytest.mark.parametrize("source, target, text", [
+    (LOOPGAIN / "missing_vector.dat",   "stability_reg2.dat", "no vector 'v2b'"),
+    (LOOPGAIN / "real_vector.dat",      "stability_cmfb.dat", "'i2' is not complex"),
+    (REFERENCE / "stability_reg1.dat",  "stability_reg2.dat", "no vector 'v1a'"),
+    (REFERENCE / "stability_cmfb.dat",  "stability_cmfb.dat", "no vector 'v1'"),
+])
+def test_stability_rejects_record(capsys, tmp_path, source, target, text):
+    for name in ("stability_reg1.dat", "stability_reg2.dat", "stability_cmfb.dat"):
+        shutil.copy(LOOPGAIN / name, tmp_path)
+    shutil.copy(source, tmp_path / target)
+    code, figures, message = run(capsys, "stability", str(tmp_path))
+    assert code != 0 and not figures
+    assert target in message and text in message
+
+
+# ------------------------------------------------------------------------------
+# Benches on synthetic records
+# ------------------------------------------------------------------------------
+
+def test_ramp(capsys, tmp_path):
+    tau, offset, loss = 2e-6, -0.01 * FS, 0.04
+    time = np.linspace(0, 10e-6, 1001)
+    x = np.where(time < 5e-6, 0.25 * FS, -0.25 * FS)
+    start = np.where(time < 5e-6, 0.0, 5e-6)
+    y = (x + offset) / loss * (1 - np.exp(-loss * (time - start) / tau))
+    write_waveform(tmp_path / "ramp.dat", ("time", "y"), time, y)
+    write_parameters(tmp_path / "ramp.par", t_pos_start=0.5e-6, t_pos_stop=4.5e-6,
+                     t_neg_start=5.5e-6, t_neg_stop=9.5e-6, x_pos=0.25 * FS, x_neg=-0.25 * FS)
+    code, figures, _ = run(capsys, "ramp", str(tmp_path))
+    assert code == 0
+    assert figures["loss"] == pytest.approx(0.04, rel=1e-3)
+    assert figures["offset_pct"] == pytest.approx(-1.0, rel=1e-3)
+    assert figures["tau_us"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["ugf_khz"] == pytest.approx(1e-3 / (2 * math.pi * tau), rel=1e-3)
+
+
+def test_overflow(capsys, tmp_path):
+    up = np.linspace(0.8, 1.2, 41) * FS
+    down = -up
+    ovf_pos = np.clip(0.9 + 18 * (up / FS - 1.1), 0.0, 1.8)
+    ovf_neg = np.clip(0.9 - 18 * (down / FS + 0.9), 0.0, 1.8)
+    write_waveform(tmp_path / "overflow_up.dat", ("i-sweep", "y", "ovf_pos"), up, up, ovf_pos)
+    write_waveform(tmp_path / "overflow_down.dat", ("i-sweep", "y", "ovf_neg"), down, down, ovf_neg)
+    write_parameters(tmp_path / "overflow.par", vdd=1.8)
+    code, figures, _ = run(capsys, "overflow", str(tmp_path))
+    assert code == 0
+    assert figures == pytest.approx({"positive_pct": 110.0, "negative_pct": 90.0})
+
+
+def test_overflow_needs_both_sweeps(capsys, tmp_path):
+    up = np.linspace(0.8, 1.2, 41) * FS
+    write_waveform(tmp_path / "overflow_up.dat", ("i-sweep", "y", "ovf_pos"), up, up, up)
+    write_parameters(tmp_path / "overflow.par", vdd=1.8)
+    code, figures, message = run(capsys, "overflow", str(tmp_path))
+    assert code != 0 and not figures
+    assert "overflow_down.dat" in message
+
+
+def test_startup_from_environment(capsys, tmp_path, monkeypatch):
+    time = np.linspace(0, 20e-6, 2001)
+    y = np.where(time < 3e-6, 0.0, 0.4 * FS * (1 - np.exp(-(time - 3e-6) / 1.6e-6)))
+    write_waveform(tmp_path / "startup.dat", ("time", "y"), time, y)
+    write_parameters(tmp_path / "startup.par", t_release=3e-6, y_target=0.4 * FS,
+                     band=0.004 * FS)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, figures, _ = run(capsys, "startup")
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(1.6 * math.log(100), rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Failures
+# ------------------------------------------------------------------------------
+
+def test_missing_parameters_file(tmp_path):
+    shutil.copy(REFERENCE / "function.dat", tmp_path)
+    result = subprocess.run([sys.executable, "-m", "cuetau.post", "function", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "function.par" in result.stderr
+
+
+def test_garbled_waveform(capsys, tmp_path):
+    shutil.copy(REFERENCE / "function.par", tmp_path)
+    lines = (REFERENCE / "function.dat").read_text().splitlines()
+    lines[50] = lines[50].split()[0]
+    (tmp_path / "function.dat").write_text("\n".join(lines) + "\n")
+    code, figures, message = run(capsys, "function", str(tmp_path))
+    assert code != 0 and not figures
+    assert "function.dat:51" in message
+
+
+def test_missing_key(capsys, tmp_path):
+    write_waveform(tmp_path / "startup.dat", ("time", "y"), [0.0, 1e-6], [0.0, 1e-7])
+    write_parameters(tmp_path / "startup.par", t_release=0.0, y_target=0.0)
+    code, figures, message = run(capsys, "startup", str(tmp_path))
+    assert code != 0 and not figures
+    assert "band" in message
+
+
+def test_no_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    code, figures, message = run(capsys, "function")
+    assert code != 0 and not figures
+    assert "SIGNOFF_DIR" in message
+
+
+def test_unknown_bench(capsys):
+    with pytest.raises(SystemExit) as exit_info:
+        post.main(["noise", str(REFERENCE)])
+    assert exit_info.value.code != 0
