@@ -46,5 +46,6 @@ setplot noise2
 let output_na = 1e3*onoise_total
 echo "output_na = $&output_na"
 print all > noise_contributions.txt
+echo "transresistance 1e6" > noise.par
 .endc
 .end

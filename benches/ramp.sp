@@ -45,9 +45,9 @@ tran 5n 13u
 let y = i(Vop) - i(Von)
 let x_neg = -xramp
 wrdata ramp.dat y
-echo "t_pos_start 4.3e-6" > ramp.par
+echo "t_pos_start 4.5e-6" > ramp.par
 echo "t_pos_stop 7e-6" >> ramp.par
-echo "t_neg_start 10.3e-6" >> ramp.par
+echo "t_neg_start 10.5e-6" >> ramp.par
 echo "t_neg_stop 13e-6" >> ramp.par
 echo "x_pos $&xramp" >> ramp.par
 echo "x_neg $&x_neg" >> ramp.par

@@ -33,15 +33,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(Vfp) i(Vfn)
-tran 10n 60u uic
+tran 10n 70u uic
 let y = i(Vfp) - i(Vfn)
 let common_mode = (i(Vfp) + i(Vfn))/2
-meas tran common_mode_end avg common_mode from=55u to=60u
-let common_mode_ua = 1e6*common_mode_end
-echo "common_mode_ua = $&common_mode_ua"
-wrdata startup.dat y
+wrdata startup.dat y common_mode
 echo "t_release $&trelease" > startup.par
 echo "y_target 0" >> startup.par
 echo "band 1e-8" >> startup.par
+echo "cm_low 0.4e-6" >> startup.par
+echo "cm_high 0.7e-6" >> startup.par
+echo "cm_band 1e-8" >> startup.par
 .endc
 .end

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 
 import numpy as np
 
@@ -274,8 +275,16 @@ def settle_time(time, y, t_release, y_target, band):
     return settled - t_release
 
 
-def startup(time, y, t_release, y_target, band):
-    return {"settle_us": settle_time(time, y, t_release, y_target, band) * 1e6}
+def startup(time, y, common_mode, t_release, y_target, band, cm_window, cm_band):
+    """Settling of the output and of its common mode, which must end inside the class-A window."""
+    time, common_mode = check_record(time, common_mode)
+    tail = time >= time[-1] - SETTLED_FRACTION * (time[-1] - time[0])
+    cm_final = float(np.mean(common_mode[tail]))
+    if not cm_window[0] <= cm_final <= cm_window[1]:
+        raise MeasurementError(f"common mode ends at {cm_final:.4g} A, outside {cm_window[0]:g} to {cm_window[1]:g} A")
+    settled = max(settle_time(time, y, t_release, y_target, band),
+                  settle_time(time, common_mode, t_release, cm_final, cm_band))
+    return {"settle_us": settled * 1e6, "common_mode_final_ua": cm_final * 1e6}
 
 
 # ------------------------------------------------------------------------------
@@ -350,3 +359,36 @@ def loop_record(name, frequency, gain):
         f"margin_{name}_deg":    margin,
         f"crossover_{name}_khz": unity * 1e-3,
     }
+
+
+# ------------------------------------------------------------------------------
+# Noise shares (noise bench)
+# ------------------------------------------------------------------------------
+
+NOISE_GROUPS = (
+    ("tuning",    r"xcore\.xm(3|11)\."),
+    ("dac",       r"xdac\."),
+    ("capacitor", r"xcore\.xm(2|5|8|9|19|20|21|22)c?\."),
+    ("output",    r"xcore\.xm(4|12)\.|xout[pn]\."),
+    ("input",     r"xcore\.xm(1|6|7|10)\.|xin[pn]\."),
+    ("regulator", r"xcore\.xm1[3-8]\."),
+    ("common",    r"xcmfb\.|xbias\."),
+)
+
+
+def noise_shares(contributions, total):
+    """Root-sum-square output noise of each device group, in amperes, and the remainder."""
+    require_positive(total=total)
+    if not contributions:
+        raise MeasurementError("no device contributions")
+    shares = {name: 0.0 for name, _ in NOISE_GROUPS}
+    shares["other"] = 0.0
+    for device, value in contributions.items():
+        if not (math.isfinite(value) and value >= 0):
+            raise MeasurementError(f"{device}: contribution {value!r} is not a finite rms value")
+        group = next((name for name, pattern in NOISE_GROUPS if re.search(pattern, device)), "other")
+        shares[group] += value ** 2
+    summed = math.sqrt(sum(shares.values()))
+    if abs(summed - total) > 0.02 * total:
+        raise MeasurementError(f"contributions add to {summed:.4g}, the total is {total:.4g}")
+    return {name: math.sqrt(power) for name, power in shares.items()}

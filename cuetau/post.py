@@ -5,13 +5,14 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from cuetau import measure
-from cuetau.data import DataError, read_parameters, read_waveform
+from cuetau.data import DataError, parse_number, read_lines, read_parameters, read_waveform
 from cuetau.measure import MeasurementError
 
 
@@ -46,9 +47,10 @@ def overflow_bench(folder):
 
 def startup_bench(folder):
     wave = read_waveform(folder / "startup.dat")
-    par = read_parameters(folder / "startup.par", ("t_release", "y_target", "band"))
-    return measure.startup(wave.scale, wave.real("y"),
-                           par["t_release"], par["y_target"], par["band"])
+    keys = ("t_release", "y_target", "band", "cm_low", "cm_high", "cm_band")
+    par = read_parameters(folder / "startup.par", keys)
+    return measure.startup(wave.scale, wave.real("y"), wave.real("common_mode"), par["t_release"],
+                           par["y_target"], par["band"], (par["cm_low"], par["cm_high"]), par["cm_band"])
 
 
 def ac_vectors(wave, names):
@@ -85,12 +87,51 @@ def stability_bench(folder):
     return figures
 
 
+COMPONENTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs",
+              "thermal"}
+
+
+def noise_contributions(path):
+    """Device totals of ngspice's 'print all' in the noise2 plot, and the output total.
+
+    Transistors are listed as onoise_total.DEVICE with parts .PART, resistors
+    as onoise_total_DEVICE with parts _PART.
+    """
+    devices, total = {}, None
+    for number, line in enumerate(read_lines(path), 1):
+        match = re.fullmatch(r"(\S+) = (\S+)", line.strip())
+        if not match:
+            raise DataError(f"{path}:{number}: not a 'name = value' line: {line!r}")
+        name, value = match[1], parse_number(match[2], f"{path}:{number}")
+        if name == "onoise_total":
+            total = value
+        elif name.startswith("onoise_total."):
+            device = name[len("onoise_total."):]
+            if device.rsplit(".", 1)[-1] not in COMPONENTS:
+                devices[device] = value
+        elif name.startswith("onoise_total_"):
+            device = name[len("onoise_total_"):]
+            if device.rsplit("_", 1)[-1] not in COMPONENTS:
+                devices[device] = value
+    if total is None:
+        raise DataError(f"{path}: no onoise_total line")
+    return devices, total
+
+
+def noise_bench(folder):
+    devices, total = noise_contributions(folder / "noise_contributions.txt")
+    scale = 1 / read_parameters(folder / "noise.par", ("transresistance",))["transresistance"]
+    shares = measure.noise_shares({name: value * scale for name, value in devices.items()}, total * scale)
+    return {f"share_{name}_na": value * 1e9 for name, value in shares.items()}
+
+
 BENCHES = {
     "function":  function_bench,
     "ramp":      ramp_bench,
     "overflow":  overflow_bench,
     "startup":   startup_bench,
     "stability": stability_bench,
+    "noise":     noise_bench,
 }
 
 

@@ -70,6 +70,16 @@ XM22 d9   d9   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58
 XM24 capr rst  vrst vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ reset switch
 
 * ----------------------------------------------------------------------------
+* Start-up
+* ----------------------------------------------------------------------------
+* With the capacitor low, M3 is off, the DAC pulls itl to the rail and M14
+* holds s34 low, so M4, the output common mode and the feedback lock the core
+* there. Each follower conducts only once itl rises a threshold above the
+* capacitor, and lifts the capacitor until M3 takes I_TUNE again.
+XMS1 vdd  itl  capl vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ long L, below 10 pA in operation
+XMS2 vdd  itr  capr vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ twin
+
+* ----------------------------------------------------------------------------
 * Bias copies of I_B
 * ----------------------------------------------------------------------------
 XMB0 ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ diode, pin stays above 0.4 V at ss

@@ -179,8 +179,28 @@ def test_settle_time(start):
     y = np.where(time < release, start * FULL_SCALE,
                  target + (start * FULL_SCALE - target) * np.exp(-(time - release) / TAU))
     expected = TAU * math.log(abs(start * FULL_SCALE - target) / band)
-    figures = measure.startup(time, y, release, target, band)
+    steady = np.full_like(time, 0.55 * FULL_SCALE)
+    figures = measure.startup(time, y, steady, release, target, band, (0.4e-6, 0.7e-6), 0.01e-6)
     assert figures["settle_us"] == pytest.approx(expected * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_startup_takes_the_later_settling(order):
+    time = np.linspace(0, 80e-6, 16001)
+    release = 2e-6
+    fast = np.where(time < release, 0.0, 0.3e-6 * (1 - np.exp(-(time - release) / 1e-6)))
+    slow = np.where(time < release, 0.2e-6, 0.55e-6 - 0.35e-6 * np.exp(-(time - release) / 4e-6))
+    y, common_mode = (fast, slow) if order == 1 else (slow - 0.55e-6 + 0.3e-6, fast + 0.25e-6)
+    figures = measure.startup(time, y, common_mode, release, 0.3e-6, 3e-9, (0.4e-6, 0.7e-6), 3e-9)
+    assert figures["settle_us"] == pytest.approx(4 * math.log(0.35e-6 / 3e-9), rel=2e-3)
+
+
+def test_startup_latched_common_mode_fails():
+    time = np.linspace(0, 20e-6, 2001)
+    y = np.zeros_like(time)
+    latched = np.full_like(time, 8e-6)
+    with pytest.raises(MeasurementError, match="common mode"):
+        measure.startup(time, y, latched, 2e-6, 0.0, 1e-8, (0.4e-6, 0.7e-6), 1e-8)
 
 
 def test_never_settles():
@@ -489,3 +509,26 @@ def test_tuning_law_rising_tau_fails():
 def test_tuning_law_one_word_fails():
     with pytest.raises(MeasurementError):
         measure.tuning_law((448, 448), (2.0e-6, 1.5e-6), 200e-9 / 1024)
+
+
+# ------------------------------------------------------------------------------
+# Noise shares
+# ------------------------------------------------------------------------------
+
+def test_noise_shares_group_and_add():
+    devices = {"m.xtile.xcore.xm3.m": 3e-9, "m.xtile.xcore.xm11.m": 0.0, "m.xtile.xoutp.xmno.m": 4e-9,
+               "m.xtile.xdac.xpl.m": 0.0}
+    shares = measure.noise_shares(devices, 5e-9)
+    assert shares["tuning"] == pytest.approx(3e-9)
+    assert shares["output"] == pytest.approx(4e-9)
+    assert shares["dac"] == 0 and shares["other"] == 0
+
+
+def test_noise_shares_must_add_to_total():
+    with pytest.raises(MeasurementError, match="add to"):
+        measure.noise_shares({"m.xtile.xcore.xm3.m": 3e-9}, 5e-9)
+
+
+def test_noise_shares_reject_negative():
+    with pytest.raises(MeasurementError):
+        measure.noise_shares({"m.xtile.xcore.xm3.m": -3e-9, "m.xtile.xoutp.xmno.m": 4e-9}, 5e-9)

@@ -157,9 +157,10 @@ def test_overflow_needs_both_sweeps(capsys, tmp_path):
 def test_startup_from_environment(capsys, tmp_path, monkeypatch):
     time = np.linspace(0, 20e-6, 2001)
     y = np.where(time < 3e-6, 0.0, 0.4 * FS * (1 - np.exp(-(time - 3e-6) / 1.6e-6)))
-    write_waveform(tmp_path / "startup.dat", ("time", "y"), time, y)
+    common_mode = np.full_like(time, 0.55 * FS)
+    write_waveform(tmp_path / "startup.dat", ("time", "y", "common_mode"), time, y, common_mode)
     write_parameters(tmp_path / "startup.par", t_release=3e-6, y_target=0.4 * FS,
-                     band=0.004 * FS)
+                     band=0.004 * FS, cm_low=0.4 * FS, cm_high=0.7 * FS, cm_band=0.004 * FS)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     code, figures, _ = run(capsys, "startup")
     assert code == 0
@@ -206,5 +207,32 @@ def test_no_folder(capsys, monkeypatch):
 
 def test_unknown_bench(capsys):
     with pytest.raises(SystemExit) as exit_info:
-        post.main(["noise", str(REFERENCE)])
+        post.main(["nosuchbench", str(REFERENCE)])
     assert exit_info.value.code != 0
+
+
+NOISE = Path(__file__).parent / "cases" / "noise"
+
+
+def test_noise_shares(capsys):
+    code, figures, _ = run(capsys, "noise", str(NOISE))
+    assert code == 0
+    assert figures["share_tuning_na"] == pytest.approx(3.0)
+    assert figures["share_output_na"] == pytest.approx(4.0)
+    assert figures["share_other_na"] == 0
+
+
+def test_noise_garbled_line(capsys, tmp_path):
+    shutil.copy(NOISE / "noise.par", tmp_path)
+    (tmp_path / "noise_contributions.txt").write_text("onoise_total = 5e-3\nonoise_total.m.x = \n")
+    code, figures, message = run(capsys, "noise", str(tmp_path))
+    assert code != 0 and not figures
+    assert ":2:" in message
+
+
+def test_noise_without_total(capsys, tmp_path):
+    shutil.copy(NOISE / "noise.par", tmp_path)
+    (tmp_path / "noise_contributions.txt").write_text("onoise_total.m.xtile.xcore.xm3.m = 3e-3\n")
+    code, figures, message = run(capsys, "noise", str(tmp_path))
+    assert code != 0 and not figures
+    assert "onoise_total" in message

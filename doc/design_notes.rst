@@ -1,0 +1,77 @@
+=====================================
+Integrator tile: design failure notes
+=====================================
+
+Each note records a failure met while the tile was designed, its cause and
+the fix. Figures name the run that produced them.
+
+1. Loss from the M2 drain
+=========================
+
+*Seen.* In the first core, with M2 diode-connected on the capacitor, a unity
+feedback step of 50% FS settled 2% short of its target at tt (scratch
+transient of the core with ideal bias and tuning currents), a loss of about
+0.02.
+
+*Cause.* The capacitor voltage moves with the output, so the drain-source
+voltage of M2 moves with it while that of M5 stays at the mirror diode.
+Drain-induced barrier lowering then makes i2/i5 depend on y.
+
+*Fix.* Cascodes M2C, M5C, M8C and M9C hold the drains of M2, M5, M8 and M9 at
+the same voltage. Their gates sit on the buffer's tail-bias diode, which is
+about 0.1 V above vg, so M2 keeps 0.15 V across it. The same step then
+settled within 0.25% of its target.
+
+2. Regulator oscillation with large input devices
+=================================================
+
+*Seen.* With M1, M4, M6 and their twins at W = 100 um and L = 4 um, the
+unity-feedback transient of the core rang at several megahertz at every
+corner.
+
+*Cause.* The source nodes s12, s34 and their twins carry the junctions of
+the large low-threshold devices. Their pole then came close to the
+crossover of the local regulation loops, whose dominant pole is the small
+input node.
+
+*Fix.* The loop devices went back to W = 50 um and L = 2 um, and each
+regulated input carries a 0.25 pF MIM capacitor, which makes it the
+dominant pole. The least regulator phase margin at tt rose from 24 deg to
+62 deg (stability bench at tt).
+
+3. Capacitor mirror acting as extra integration capacitance
+===========================================================
+
+*Seen.* With M19 to M22 at W = 28 um and L = 7 um, the open-loop ramp started
+17% fast after the reset release and then slowed, and the ramp fit gave a
+loss of 0.12 (scratch ramp of the core at tt).
+
+*Cause.* In weak inversion the lag of the M19/M20 mirror adds its gate
+capacitance to the integration capacitor, and the lag builds up over the
+mirror's time constant after release (0.65 us there).
+
+*Fix.* M19 to M22 are W = 10 um and L = 10 um, which keeps 100 um2 for the
+offset and halves the gate area. The mirror's time constant is near 0.3 us
+at the nominal i5.
+
+4. Core lock-up at power-up
+===========================
+
+*Seen.* A supply ramp with reset held left the core with both capacitors
+near 0.2 V after release, M3 and M11 off, the tuning inputs at the rail and
+an output common mode of several microamperes (scratch power-up run of the
+core at tt).
+
+*Cause.* Three effects closed a positive loop. The common-mode feedback
+still injected current during reset, and with the capacitors clamped that
+current flowed through the reset switches into the reset level. The reset
+level, fed only by I_TUNE through the replica diode, could not hold, and
+the capacitors could not be precharged within a short reset. With a
+capacitor low, M3 turns off, the DAC output rises to the rail, M14 pulls
+the loop source down, M4 carries a large current, and the common-mode
+feedback then collapses the + inputs.
+
+*Fix.* The common-mode feedback is switched off in reset (port rst of the
+cmfb cell). A unity-gain buffer with a 2 I_B tail drives the reset level.
+Two long-channel followers lift a capacitor whenever its tuning input rises
+a threshold above it, so the core also leaves the locked state by itself.
