@@ -9,7 +9,7 @@ BENCHES  := function ramp linearity noise overflow power stability startup calib
 CONTROLLER := rtl/calibration_controller.sv
 MODEL      := model/integrator_model.sv
 
-.PHONY: all logic test check-logic typical signoff clean
+.PHONY: all logic test check-logic typical signoff optable clean
 
 all: logic
 
@@ -58,6 +58,12 @@ typical: logic
 
 signoff: logic
 	signoff run signoff/cuetau.toml
+
+# ----------------------------------------------------------------------------
+# Generated documents
+# ----------------------------------------------------------------------------
+optable:
+	python3 -m cuetau.optable
 
 clean:
 	rm -rf build

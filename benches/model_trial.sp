@@ -11,13 +11,17 @@ model_trial: calibration controller driving the transistor tile through one tria
 * ----------------------------------------------------------------------------
 * Supplies, bias and clock
 * ----------------------------------------------------------------------------
+* The controller holds the tile in reset for 10 us, as after power-up, and
+* the clock starts just before the search. The operating point at time zero
+* need not be the tile's working state, and the reset buffer needs about 4 us
+* to bring the capacitors back from the lowest one.
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclkd clkd 0 PULSE(0 {vdd} 4.75n 0.5n 0.5n 4.5n 10n)
+Vclkd clkd 0 PULSE(0 {vdd} 9.00475u 0.5n 0.5n 4.5n 10n)
 Rclk  clkd clk 50
-Vrstn rst_n 0 PWL(0 0 50n 0 50.5n {vdd})
-Vstrt start 0 PWL(0 0 100n 0 100.5n {vdd} 300n {vdd} 300.5n 0)
+Vrstn rst_n 0 PWL(0 0 10u 0 10.0005u {vdd})
+Vstrt start 0 PWL(0 0 10.1u 0 10.1005u {vdd} 10.3u {vdd} 10.3005u 0)
 Vrun  run   0 0
 
 * ----------------------------------------------------------------------------
@@ -63,14 +67,14 @@ xnextn vdd 0 loadn next_stage
 .control
 set num_threads=1
 save i(Vop) i(Von) v(ovf_pos) v(ovf_neg) v(tile_reset) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2) v(w1) v(w0)
-tran 0.5n 15u
+tran 5n 25u
 let half_vdd = vdd_value/2
-meas tran release_pos when v(tile_reset)=half_vdd fall=1
-meas tran rise_pos    when v(ovf_pos)=half_vdd rise=1
-meas tran release_neg when v(tile_reset)=half_vdd fall=2
-meas tran rise_neg    when v(ovf_neg)=half_vdd rise=1
+meas tran release_pos when v(tile_reset)=half_vdd fall=1 td=10u
+meas tran rise_pos    when v(ovf_pos)=half_vdd rise=1 td=10u
+meas tran release_neg when v(tile_reset)=half_vdd fall=2 td=10u
+meas tran rise_neg    when v(ovf_neg)=half_vdd rise=1 td=10u
 let word_levels = (512*v(w9) + 256*v(w8) + 128*v(w7) + 64*v(w6) + 32*v(w5) + 16*v(w4) + 8*v(w3) + 4*v(w2) + 2*v(w1) + v(w0))/vdd_value
-meas tran word_trial find word_levels at=1u
+meas tran word_trial find word_levels at=11u
 meas tran common_mode find i(Vop) at=$&release_pos
 meas tran common_mode_n find i(Von) at=$&release_pos
 let time_pos = rise_pos - release_pos

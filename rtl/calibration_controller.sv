@@ -5,11 +5,14 @@
 
 `timescale 1ns/1ps
 
+// COUNT_OFFSET covers the sampling edge and the two synchroniser stages
+// (3 cycles) and the nominal flag delay, 24.8 ns at tt in the calibration
+// bench's trial at word 704, rounded to 2 cycles.
 module calibration_controller #(
   parameter int RESET_CYCLES = 200,
   parameter int TARGET       = 573,
   parameter int TIMEOUT      = 2047,
-  parameter int COUNT_OFFSET = 3
+  parameter int COUNT_OFFSET = 5
 ) (
   input  logic       clk,
   input  logic       rst_n,

@@ -5,12 +5,7 @@
 
 `timescale 1ns/1ps
 
-module controller_cosim #(
-  parameter int RESET_CYCLES = 200,
-  parameter int TARGET       = 573,
-  parameter int TIMEOUT      = 2047,
-  parameter int COUNT_OFFSET = 3
-) (
+module controller_cosim (
   input  wire [5:0]  control,
   output wire [15:0] status
 );
@@ -27,12 +22,7 @@ module controller_cosim #(
   wire       done;
   wire       error;
 
-  calibration_controller #(
-    .RESET_CYCLES (RESET_CYCLES),
-    .TARGET       (TARGET),
-    .TIMEOUT      (TIMEOUT),
-    .COUNT_OFFSET (COUNT_OFFSET)
-  ) core (
+  calibration_controller core (
     .clk        (control[0]),
     .rst_n      (control[5]),
     .start      (control[4]),

@@ -5,15 +5,11 @@
 
 `timescale 1ns/1ps
 
-module search_tb #(
-  parameter int RESET_CYCLES = 200,
-  parameter int TARGET       = 573,
-  parameter int TIMEOUT      = 2047,
-  parameter int COUNT_OFFSET = 3
-);
+// The controller keeps its own parameters, as on the chip.
+module search_tb;
 
   localparam real STEP_DRIVE   = 0.5e-6;
-  localparam int  SEARCH_LIMIT = 10 * 2 * (RESET_CYCLES + TIMEOUT + COUNT_OFFSET + 8) + 16;
+  localparam int  SEARCH_LIMIT = 10 * 2 * (200 + 2047 + 32) + 16;
 
   // ---------------------------------------------------------------------------
   // Controller, tile model and step driver
@@ -36,12 +32,7 @@ module search_tb #(
 
   always #5 clk = ~clk;
 
-  calibration_controller #(
-    .RESET_CYCLES (RESET_CYCLES),
-    .TARGET       (TARGET),
-    .TIMEOUT      (TIMEOUT),
-    .COUNT_OFFSET (COUNT_OFFSET)
-  ) dut (
+  calibration_controller dut (
     .clk        (clk),
     .rst_n      (rst_n),
     .start      (start),
@@ -88,7 +79,7 @@ module search_tb #(
              tile.k_tau, tile.i_lsb, tile.i_zero, tile.offset, tile.loss);
     $display("th_pos = %g  th_neg = %g  flag_delay = %g  y_sat = %g  y0 = %g",
              tile.th_pos, tile.th_neg, tile.flag_delay, tile.y_sat, tile.y0);
-    $display("count_offset = %0d  target = %0d", COUNT_OFFSET, TARGET);
+    $display("count_offset = %0d  target = %0d", dut.COUNT_OFFSET, dut.TARGET);
 
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
