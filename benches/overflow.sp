@@ -33,11 +33,11 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(Vfp) i(Vfn) v(ovf_pos) v(ovf_neg)
-dc Ix 0.43u 0.47u 0.5n
+dc Ix 0.435u 0.465u 0.5n
 let y = i(Vfp) - i(Vfn)
 let ovf_pos = v(ovf_pos)
 wrdata overflow_up.dat y ovf_pos
-dc Ix -0.43u -0.47u -0.5n
+dc Ix -0.435u -0.465u -0.5n
 let y = i(Vfp) - i(Vfn)
 let ovf_neg = v(ovf_neg)
 wrdata overflow_down.dat y ovf_neg

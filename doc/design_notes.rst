@@ -75,3 +75,65 @@ feedback then collapses the + inputs.
 cmfb cell). A unity-gain buffer with a 2 I_B tail drives the reset level.
 Two long-channel followers lift a capacitor whenever its tuning input rises
 a threshold above it, so the core also leaves the locked state by itself.
+
+5. Comparator summing node starved
+==================================
+
+*Seen.* In the first overflow comparator the flag never rose at ss_cold
+(comparator runs of the cell).
+
+*Cause.* A 0.3 uA supply limit let the summing node fall to about 0.04 V,
+and the triode capacitance there took hundreds of nanoseconds to recover.
+
+*Fix.* Smaller sink units and a 0.6 uA limit. The node still falls in reset
+and disturbs the threshold bias lines, which moves the dynamic threshold
+early at ss_cold and late at ff_hot.
+
+6. Comparator stages held in memory
+===================================
+
+*Seen.* The flag delay was about 125 ns, and at ff_hot a mirror-loaded
+output stage pulled down only to 0.74 V, so both flags stayed high.
+
+*Cause.* Cross-coupled loads with a ratio of 0.84 held their state, and the
+mirror load was too weak at the fast corner.
+
+*Fix.* A load ratio of 0.58 with short loads, and a differential to
+single-ended output stage.
+
+7. Bias level shift and unit currents
+=====================================
+
+*Seen.* At ss_cold a 0.42/16 triode level shift could not carry 1 uA and the
+ibias pin rose to 9.9 V. Half-width units gave currents 13% low.
+
+*Cause.* Too little triode conductance, and narrow-width effects.
+
+*Fix.* A 0.5/4 level shift, identical 50 nA units with real cascodes.
+
+8. DAC lower segment
+====================
+
+*Seen.* Without cascodes the lower five bits were 6 to 11% high and the code
+was not monotonic from 31 to 32. With a 1.56 nA reference the lower gate
+line needed more than 30 us to settle.
+
+*Cause.* Drain voltage mismatch of the units, and a reference current too
+small for about 2.8 pF of gates.
+
+*Fix.* Gate-tied cascodes on every unit with a PMOS cascode in the flip, and
+a 6.25 nA sub-reference with small lower units.
+
+9. Common-mode feedback dead at ss_cold
+=======================================
+
+*Seen.* At ss_cold the output common mode sat at 0.12 uA before the step of
+the function bench, and the step settled 7.9% short of its target (signoff
+run of the first whole tile).
+
+*Cause.* The reset gating passed the reference gate to the PMOS sources
+through a PMOS switch. The gate sits about 1.2 V below vdd at ss_cold, so
+that switch never turned on, and the sources' gate floated.
+
+*Fix.* An NMOS switch, driven by the inverted reset, passes the reference
+gate. The same step then settled within 0.14% of its target at ss_cold.

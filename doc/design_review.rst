@@ -192,3 +192,20 @@ run that covers it.
      - serious
      - Open. The start-up followers recover the core from the locked state.
      - startup; no bench yet drives the common mode that far in operation.
+   * - D5
+     - The DAC output settles to 0.2% in 8.4 us at tt and 12 us at ff_hot
+       after the word steps from 511 to 512 (DAC settling runs of the cell),
+       but a trial changes the word and releases the reset 2 us later. Every
+       trial of a search would then run on an unsettled I_TUNE.
+     - serious
+     - Open. The DAC output mirror must settle within the reset, or the
+       controller must hold the new word longer before a trial.
+     - no bench yet; the model bench's trial keeps the word of power-up.
+   * - D6
+     - The DAC reference of 50 nA charges about 2.3 pF of unit gates, so
+       I_TUNE appears about 24 us after the supply ramp starts, and a reset
+       released 15 us after the ramp leaves the capacitors low.
+     - serious
+     - Open. The start-up followers recover the core, which then settles
+       in about 39 us instead of 20 us.
+     - startup at every corner.

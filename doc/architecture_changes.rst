@@ -1,0 +1,77 @@
+==========================================
+Integrator tile: changes to the block plan
+==========================================
+
+The first transistor-level design changed the block plan in the places
+listed below. Everything not listed is built as planned. The reasons are
+the faults D1 to D4 of the design review.
+
+1. Cells and ports
+==================
+
+The common-mode feedback cell gains a reset input. Its port order is now
+vdd, vss, rst, cms, ir, cfl, cfr, and the tile connects rst to the tile's
+own rst pin. All other cells keep their ports.
+
+.. list-table:: The changed cells are listed below.
+   :header-rows: 1
+
+   * - Cell
+     - Change
+   * - ``cmfb``
+     - In reset both injection paths are off: the sense gate is cut from the
+       sinks and the sinks' gate is grounded, the reference gate is cut from
+       the sources and the sources' gate is tied to vdd. An inverter makes
+       the inverted reset inside the cell.
+   * - ``integrator_core``
+     - The reset switches connect the capacitors to vrst, the output of a
+       unity-gain five-transistor buffer (low-threshold NMOS pair, PMOS
+       mirror load, tail 2 I_B) whose input is the replica diode node itx.
+   * - ``integrator_core``
+     - Two start-up followers (nfet_01v8, W/L 0.42/8) run from vdd to each
+       capacitor, with their gates on that half's tuning input (itl, itr).
+   * - ``integrator_core``
+     - Cascodes M2C, M5C, M8C and M9C sit between M2, M5, M8, M9 and their
+       loads, with their gates on the buffer's tail-bias diode (about 0.1 V
+       above vg).
+   * - ``integrator_core``
+     - Each regulated input (ilp, iln, irp, irn, itl, itr) carries a 0.25 pF
+       MIM capacitor to vss as the dominant pole of its regulation loop.
+   * - ``integrator_core``
+     - vg is the gate-source voltage of a regular-threshold NMOS diode (W/L
+       1) at I_B, which places the loop sources near 0.24 V at all three
+       corners.
+
+2. Sizes
+========
+
+The translinear devices use S1 = S4 = 25 (W/L 50/2), S3 = 6.25 (12.5/2) and
+S2 = 3.125 (18/5.76), which keeps k = S2 S4/(S1 S3) = 1/2 with less gate area
+on the capacitor node. M19 to M22 are 10/10 (100 um2), the regulators 1/4.
+The input mirrors are PMOS 8/8, the output mirrors PMOS 8/8 and NMOS 2/8.
+
+3. Peripheral cells
+===================
+
+The bias cell makes every output from 20 cascoded NMOS units of 50 nA. The
+DAC reference is 50 nA. The DAC has 6.25 nA units for the upper five bits
+and a sub-reference of 32 units for the lower five. The PMOS diode pins of
+the comparator sit near vdd - 1.1 V, not vdd - 0.75 V, because pfet_01v8
+needs about 1.0 to 1.2 V of gate-source voltage at these currents.
+
+4. Calibration
+==============
+
+The controller has the run input of the second review. Its count offset D
+is 5 cycles: 3 for the sampling edge and the synchroniser and 2 for the
+24.8 ns flag delay at tt. The model takes tau at words 448 and 704, offset
+and loss from the +-25% open-loop ramps, the thresholds from DC sweeps in
+unity feedback, and the flag delay from a +-50% trial at word 704.
+
+5. Known open points
+====================
+
+The DAC output settles to 0.2% in 8 to 12 us after a word change, longer
+than the 2 us reset of a trial. The DAC reference needs about 24 us after
+the supply ramp to start. The core's open-loop rate falls by about 10% as
+|y| approaches 0.9 FS. The output noise is 2.5 nA against 2 nA.
