@@ -209,3 +209,90 @@ run that covers it.
      - Open. The start-up followers recover the core, which then settles
        in about 39 us instead of 20 us.
      - startup at every corner.
+
+4. Review of the changed plan
+=============================
+
+The changes of the first design (the plan changes document) were reviewed
+in the same way, by a reviewer who had only the specification, the plan and
+the list of changes. It worked the cases below by hand from single-device
+runs of the kit's models, and ran no circuit of the project. Each finding
+that is not fixed yet stands in the list of open items.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The 0.25 pF on itl and itr makes the tuning loop lag the capacitor by
+       about 200 ns (0.27 pF against I_TUNE times a regulator gm/I of 11 to
+       12.5 per volt). The count then measures 1.8 tau plus that lag, which D
+       does not cover, so a search on silicon returns a frequency 7% to 8%
+       high, and the lag at word 512 differs from the one fitted at word 704.
+     - blocking
+     - Open. Drop the capacitors on itl and itr and use weakly inverted
+       regulators there, then add the remaining lag to D.
+     - model_agreement at every corner; a trial check of t_flag - 1.8 tau
+       at the calibrated word is not built yet.
+   * - C2
+     - M2 and M5 at L = 5.76 um carry 1.5 to 1.8 times the current per
+       square of the 50/2 devices at equal bias, so k is 0.76 to 0.91 across
+       the corners instead of 0.5, the calibrated I_TUNE falls and the
+       tuning-device noise rises.
+     - serious
+     - Open. Every device of a translinear loop at one channel length.
+     - time_constant_typical at tt; the function bench's tau ratio at the
+       other corners (0.82 at ff_hot and 1.15 at ss_cold in its runs).
+   * - C3
+     - The cascode gates are fixed about 0.1 V above vg while the capacitor
+       rises 40 to 80 mV above vg in the low half near full scale, so M2
+       falls to 47 to 59 mV of VDS and the open-loop rate at 0.9 FS drops by
+       up to 8% at ff_hot, against 0.5% in the calibration budget.
+     - serious
+     - Open. Cascodes at least five times wider than M2, with the
+       capacitor-side PMOS mirror kept in weak inversion.
+     - model_agreement; the operating-point table lists VDS - VDSAT of M2.
+   * - C4
+     - The reset gating ties the mirror gates to the rails, so after release
+       the source gate must be pulled back by I_R, about 1.4 us, while each
+       + input sees up to 0.275 uA of net sink. The common mode drops by
+       about 60 nA for the rest of the trial.
+     - serious
+     - Open. Keep the mirror gates biased and steer the drain currents to
+       a dump node in reset, or leave the feedback on with the reset buffer
+       holding the reset level.
+     - the model bench prints the common mode at release.
+   * - C5
+     - The DAC's 1.45 to 2.2 us settling time constant shifts the summed
+       count of a trial that starts on a word step, so a die whose best word
+       is 372 keeps bit 7 and returns 384 or more.
+     - serious
+     - Open (as D5).
+     - not built yet.
+   * - C6
+     - I_TUNE is zero for about 24 us after the supply ramp, and the
+       controller may start a search before that, which times out or returns
+       a word 50% off.
+     - serious
+     - Open. Hold off start for 4096 cycles after rst_n and retry a timed-out
+       trial.
+     - not built yet.
+   * - C7
+     - The reset buffer is a feedback amplifier without a margin row, and the
+       two model words 448 and 704 have the lower five bits at zero, so the
+       sub-reference half of the DAC is not characterised for the model.
+     - minor
+     - Open. A buffer margin row, and model words that bracket the
+       calibrated word with nonzero lower bits.
+     - not built yet.
+
+The reviewer found no fault in the cmfb port change, the reset buffer's
+range and offset, the start-up followers (1.6 pA of leakage at ff_hot in
+operation), the capacitors on the four signal inputs, the vg diode, the
+mirror sizes, the comparator pin levels, D = 5 or the bias and DAC unit
+split. Finding C4 concerns the gating method, not the port.
