@@ -137,3 +137,27 @@ that switch never turned on, and the sources' gate floated.
 
 *Fix.* An NMOS switch, driven by the inverted reset, passes the reference
 gate. The same step then settled within 0.14% of its target at ss_cold.
+
+10. Attempts on the noise row
+=============================
+
+The noise row is not met. The attempts so far are listed below, each with
+the figure of the run that measured it (noise bench at tt, 27 C).
+
+.. list-table:: Each attempt changed the design as described.
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Output noise
+   * - 1
+     - First tile, output mirrors PMOS 12/4 and NMOS 4/4
+     - 2.76 nA
+   * - 2
+     - Output mirrors PMOS 8/8 and NMOS 2/8, closer to strong inversion
+     - 2.48 nA
+
+After attempt 2 the tuning devices M3 and M11 give 1.5 nA and the output
+path 1.5 nA. A single-device run of the kit's nfet_01v8_lvt at 110 nA gives
+a drain noise of 2.48e-13 A/rtHz against 1.88e-13 A/rtHz for 2qI, so the
+plan's budget for the tuning devices is low by a factor of 1.3 in rms.
