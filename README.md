@@ -36,7 +36,36 @@ corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff,
 1.98 V, 85 C). Rows with mismatch ran 20 fixed-seed samples at tt. A row
 marked "missed" stands in `signoff/pending` with its figure and reason.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.94 (word 597) | 96.07 (word 662) | 103.36 (word 602) | met |
+| Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.005 | 0.004 | 0.011 | met |
+| Loss g, open-loop ramp | -0.02 to 0.02 | 0.020 | 0.002 | 0.041 | missed |
+| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.010 to 0.037 | | | missed |
+| Input offset sigma, 20 samples (% FS) | 2 | 2.25 | | | missed |
+| Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.49 (27 C), 2.45 (85 C) | | | missed |
+| Overflow threshold, both signs (% FS) | 89 to 91 | 89.30 | 88.48 | 90.16 | missed |
+| Overflow threshold sigma, 20 samples (% FS, project row) | 0.3 | not measured, 19 of 20 thresholds outside the sweep | | | missed |
+| Supply power (uW) | 50 | 33.0 | | | met |
+| Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 0.969 | | | met |
+| Final error of a 50% step in unity feedback (% FS) | 2 | 0.23 | 0.14 | 0.34 | met |
+| Least regulator phase margin (deg) | 45 | 61.5 | 64.3 | 58.2 | met |
+| Common-mode feedback phase margin (deg) | 45 | 82.5 | 81.7 | 83.4 | met |
+| Settling after power-up and reset release (us) | 20 | 38.9 | locked | 31.1 | missed |
+| Model against transistors, time to overflow (%) | 1 | 11.3 | 10.7 | 11.5 | missed |
+| Controller bench and reset test, in sign-off | 0 | not a sign-off bench yet | | | open |
+| Controller flow, violations and slack | 0 | not built | | | open |
+| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.94 | 96.07 | 103.36 | missed |
+| Stretch: linearity at 75% (% FS) | 0.5 | 0.024 | 0.011 | 0.045 | met |
+
+Every figure above comes from the CI run of `.ci/run` on the commit that
+added this table (`signoff run signoff/cuetau.toml`, 24.5 minutes on 8
+cores), on the schematic with estimated wire capacitance. The controller's
+own testbench (`failures = 0`) and reset test (`unknown_outputs = 0`) pass in
+`make test`, but are not yet sign-off benches. The output noise at 27 C
+splits into 1.54 nA from the tuning devices, 1.50 nA from the output path,
+0.79 nA from the DAC and 0.78 nA from the capacitor mirrors (noise bench
+shares of the same run).
 
 ## 2. Ports
 
