@@ -58,9 +58,10 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 | Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.94 | 96.07 | 103.36 | missed |
 | Stretch: linearity at 75% (% FS) | 0.5 | 0.024 | 0.011 | 0.045 | met |
 
-Every figure above comes from the CI run of `.ci/run` on the commit that
-added this table (`signoff run signoff/cuetau.toml`, 24.5 minutes on 8
-cores), on the schematic with estimated wire capacitance. The controller's
+Every figure above comes from one run of `.ci/run` on a clean clone of
+commit e13d523 (`signoff run signoff/cuetau.toml`, 24.5 minutes on 8 cores),
+on the schematic with estimated wire capacitance. The commits after it
+change documents and the list of open items only. The controller's
 own testbench (`failures = 0`) and reset test (`unknown_outputs = 0`) pass in
 `make test`, but are not yet sign-off benches. The output noise at 27 C
 splits into 1.54 nA from the tuning devices, 1.50 nA from the output path,
