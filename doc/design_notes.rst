@@ -161,3 +161,43 @@ After attempt 2 the tuning devices M3 and M11 give 1.5 nA and the output
 path 1.5 nA. A single-device run of the kit's nfet_01v8_lvt at 110 nA gives
 a drain noise of 2.48e-13 A/rtHz against 1.88e-13 A/rtHz for 2qI, so the
 plan's budget for the tuning devices is low by a factor of 1.3 in rms.
+
+11. Start-up bench passing a locked core
+========================================
+
+*Seen.* The first start-up bench gave a settling time of 0 us at tt while
+the output common mode ended at 8 uA (signoff sim of the start-up bench at
+tt with the first peripheral cells).
+
+*Cause.* It judged only the differential output, which stays at zero when
+both halves lock alike.
+
+*Fix.* The bench also requires the common mode to settle and to end inside
+0.4 to 0.7 uA; a locked core now gives no figure and fails the row.
+
+12. Operating point in the locked state
+=======================================
+
+*Seen.* The controller trial in d_cosim found no overflow flag, with an
+output common mode of 4.7 uA at the first release (model bench at tt).
+
+*Cause.* The DC operating point at time zero, with the controller's reset
+not yet applied, settled in the locked state, and the first 2 us reset of
+the trial could not bring the capacitors back.
+
+*Fix.* The bench holds the controller in reset for 10 us, as after
+power-up, before the search starts. The trial then released with a common
+mode of 0.52 uA.
+
+13. Threshold sweeps too slow for CI
+====================================
+
+*Seen.* One overflow bench run took 6 to 10 minutes, and the 20-sample
+threshold rows would have taken about 150 core-minutes (first whole
+sign-off run).
+
+*Cause.* Away from the threshold the comparator's DC solution needed gmin
+stepping at every point of the 0.80 to 1.00 FS sweeps.
+
+*Fix.* The sweeps cover 0.87 to 0.93 FS, which needs gmin stepping only at
+each sweep's first point; one run takes about 16 s.
