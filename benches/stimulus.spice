@@ -29,6 +29,33 @@ R9 n9 d9 1k
 .ends word_source
 
 * ----------------------------------------------------------------------------
+* DAC word stepping through four words, 1 ns edges
+* ----------------------------------------------------------------------------
+.subckt bit_steps d vss params: weight=1 w0=0 w1=0 w2=0 w3=0 t1=20u t2=45u t3=70u
++ high=1.8 edge=1n
+.param b0={high*(floor(w0/weight) - 2*floor(w0/(2*weight)))}
+.param b1={high*(floor(w1/weight) - 2*floor(w1/(2*weight)))}
+.param b2={high*(floor(w2/weight) - 2*floor(w2/(2*weight)))}
+.param b3={high*(floor(w3/weight) - 2*floor(w3/(2*weight)))}
+V1 n vss PWL(0 {b0} {t1} {b0} {t1+edge} {b1} {t2} {b1} {t2+edge} {b2} {t3} {b2} {t3+edge} {b3})
+R1 n d 1k
+.ends bit_steps
+
+.subckt word_steps d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 vss params: w0=511 w1=512 w2=768 w3=640
++ t1=20u t2=45u t3=70u high=1.8
+x0 d0 vss bit_steps weight=1   w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+x1 d1 vss bit_steps weight=2   w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+x2 d2 vss bit_steps weight=4   w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+x3 d3 vss bit_steps weight=8   w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+x4 d4 vss bit_steps weight=16  w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+x5 d5 vss bit_steps weight=32  w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+x6 d6 vss bit_steps weight=64  w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+x7 d7 vss bit_steps weight=128 w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+x8 d8 vss bit_steps weight=256 w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+x9 d9 vss bit_steps weight=512 w0={w0} w1={w1} w2={w2} w3={w3} t1={t1} t2={t2} t3={t3} high={high}
+.ends word_steps
+
+* ----------------------------------------------------------------------------
 * Next tile's input as the output load
 * ----------------------------------------------------------------------------
 * The copies end in diodes sized like the core regulators, so the load

@@ -288,6 +288,61 @@ def startup(time, y, common_mode, t_release, y_target, band, cm_window, cm_band)
 
 
 # ------------------------------------------------------------------------------
+# Tuning current after a word step (dac_settling bench)
+# ------------------------------------------------------------------------------
+
+SETTLE_BAND  = 0.002     # relative band of the settling time
+SETTLED_TAIL = 2e-6      # s, end of each word's record averaged for its settled value
+TAIL_GUARD   = 0.1e-6    # s, kept clear of the next word's edge
+TAIL_DRIFT   = 2e-4      # relative change allowed between the last two tails
+
+
+def trial_error(time, current, t_step, t_next, reset, half):
+    """Relative error of a trial's count that starts on a word step, and the 0.2% settling time.
+
+    A trial holds the tile in reset, integrates one half, resets again and
+    integrates the other. Each half counts in proportion to the inverse of
+    the mean tuning current over its window, so the summed count is off by
+    the mean of the two windows' errors.
+    """
+    require_positive(reset=reset, half=half)
+    windows = ((t_step + reset, t_step + reset + half),
+               (t_step + 2 * reset + half, t_step + 2 * (reset + half)))
+    tail_stop = t_next - TAIL_GUARD
+    tail_start = tail_stop - SETTLED_TAIL
+    if not windows[1][1] <= tail_start - SETTLED_TAIL:
+        raise MeasurementError(f"the trial after {t_step:g} s runs into the settled tail")
+
+    settled = mean_over(time, current, tail_start, tail_stop)
+    earlier = mean_over(time, current, tail_start - SETTLED_TAIL, tail_start)
+    require_positive(settled_current=settled)
+    if abs(earlier / settled - 1) > TAIL_DRIFT:
+        raise MeasurementError(f"current still moves at {t_next:g} s: {earlier:.6g} A then {settled:.6g} A")
+
+    errors = [mean_over(time, current, *window) / settled - 1 for window in windows]
+    before = time <= tail_stop
+    settle = settle_time(time[before], current[before], t_step, settled, SETTLE_BAND * settled)
+    return sum(errors) / 2, errors[0], settle
+
+
+def dac_settling(time, outputs, steps, reset, half):
+    """Worst trial error and settling time over every output and word step."""
+    if not outputs or not steps:
+        raise MeasurementError("no output or no word step")
+    worst = {"error_pct": 0.0, "first_half_pct": 0.0, "settle_us": 0.0}
+    for name, current in outputs.items():
+        times, current = check_record(time, current)
+        for t_step, t_next in steps:
+            if not times[0] < t_step < t_next <= times[-1]:
+                raise MeasurementError(f"{name}: step at {t_step:g} s is outside the record")
+            error, first, settle = trial_error(times, current, t_step, t_next, reset, half)
+            worst["error_pct"] = max(worst["error_pct"], 100 * abs(error))
+            worst["first_half_pct"] = max(worst["first_half_pct"], 100 * abs(first))
+            worst["settle_us"] = max(worst["settle_us"], 1e6 * settle)
+    return worst
+
+
+# ------------------------------------------------------------------------------
 # Loop stability (stability bench)
 # ------------------------------------------------------------------------------
 

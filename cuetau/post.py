@@ -53,6 +53,16 @@ def startup_bench(folder):
                            par["y_target"], par["band"], (par["cm_low"], par["cm_high"]), par["cm_band"])
 
 
+def dac_settling_bench(folder):
+    wave = read_waveform(folder / "dac_settling.dat")
+    keys = ("t_first", "t_second", "t_third", "t_stop", "reset", "half")
+    par = read_parameters(folder / "dac_settling.par", keys)
+    edges = [par[key] for key in keys[:4]]
+    outputs = {name: wave.real(name) for name in ("itl", "itr")}
+    return measure.dac_settling(wave.scale, outputs, list(zip(edges[:-1], edges[1:])),
+                                par["reset"], par["half"])
+
+
 def ac_vectors(wave, names):
     vectors = [wave.column(name) for name in names]
     for name, values in zip(names, vectors):
@@ -132,6 +142,7 @@ BENCHES = {
     "startup":   startup_bench,
     "stability": stability_bench,
     "noise":     noise_bench,
+    "dac_settling": dac_settling_bench,
 }
 
 

@@ -7,7 +7,7 @@
 * ============================================================================
 * Input, 20 units of 50 nA
 * ============================================================================
-XR       ibias  vdd    gm     vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ triode drop sets unit VDS
+XR       ibias  vdd    gm     vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ triode drop sets unit VDS, 1 uA from an overdriven pin at ss
 XCI0     gm     ibias  si0    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short cascode, low VGS
 XMI0     si0    gm     vss    vss  sky130_fd_pr__nfet_01v8 w=1.2  l=10   ad=0.348  as=0.348  pd=2.98   ps=2.98   $ long L for matching
 XCI1     gm     ibias  si1    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short cascode, low VGS
@@ -99,11 +99,17 @@ XCR      ir     ibias  sr     vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16
 XMR      sr     gm     vss    vss  sky130_fd_pr__nfet_01v8 w=1.2  l=10   ad=0.348  as=0.348  pd=2.98   ps=2.98   m=11 $ unit, m= harmless
 
 * ============================================================================
-* DAC reference, one unit turned into a source
+* DAC reference, four units turned into a 200 nA source
 * ============================================================================
-XCF      pf     ibias  sf     vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched cascode
-XMF      sf     gm     vss    vss  sky130_fd_pr__nfet_01v8 w=1.2  l=10   ad=0.348  as=0.348  pd=2.98   ps=2.98   $ matched unit
-XPF      pf     pf     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ long L, low VDS sensitivity
-XPO      iref   pf     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=8    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ same as XPF
+XCF0     pf     ibias  sf0    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched cascode
+XMF0     sf0    gm     vss    vss  sky130_fd_pr__nfet_01v8 w=1.2  l=10   ad=0.348  as=0.348  pd=2.98   ps=2.98   $ matched unit
+XCF1     pf     ibias  sf1    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched cascode
+XMF1     sf1    gm     vss    vss  sky130_fd_pr__nfet_01v8 w=1.2  l=10   ad=0.348  as=0.348  pd=2.98   ps=2.98   $ matched unit
+XCF2     pf     ibias  sf2    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched cascode
+XMF2     sf2    gm     vss    vss  sky130_fd_pr__nfet_01v8 w=1.2  l=10   ad=0.348  as=0.348  pd=2.98   ps=2.98   $ matched unit
+XCF3     pf     ibias  sf3    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ matched cascode
+XMF3     sf3    gm     vss    vss  sky130_fd_pr__nfet_01v8 w=1.2  l=10   ad=0.348  as=0.348  pd=2.98   ps=2.98   $ matched unit
+XPF      pf     pf     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ long L, low VDS sensitivity
+XPO      iref   pf     vdd    vdd  sky130_fd_pr__pfet_01v8 w=4    l=8    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ same as XPF
 
 .ends bias

@@ -532,3 +532,89 @@ def test_noise_shares_must_add_to_total():
 def test_noise_shares_reject_negative():
     with pytest.raises(MeasurementError):
         measure.noise_shares({"m.xtile.xcore.xm3.m": -3e-9, "m.xtile.xoutp.xmno.m": 4e-9}, 5e-9)
+
+
+# ------------------------------------------------------------------------------
+# Tuning current after word steps (dac_settling bench)
+# ------------------------------------------------------------------------------
+
+RESET = 2e-6
+HALF  = 2.865e-6
+EDGES = (10e-6, 25e-6, 40e-6, 55e-6)
+
+
+def word_steps(time, levels, taus):
+    current = np.full_like(time, levels[0])
+    for t_step, before, after, tau in zip(EDGES[:-1], levels[:-1], levels[1:], taus):
+        later = time >= t_step
+        current[later] = after + (before - after) * np.exp(-(time[later] - t_step) / tau)
+    return current
+
+
+def window_error(before, after, tau, start, stop):
+    return (before - after) / after * tau * (math.exp(-start / tau) - math.exp(-stop / tau)) / (stop - start)
+
+
+def expected_error(before, after, tau):
+    first = window_error(before, after, tau, RESET, RESET + HALF)
+    second = window_error(before, after, tau, 2 * RESET + HALF, 2 * (RESET + HALF))
+    return (first + second) / 2, first
+
+
+def test_dac_settling_known():
+    time = uneven_time(EDGES[-1])
+    current = word_steps(time, (100e-9, 150e-9, 150e-9, 150e-9), (0.6e-6, 0.6e-6, 0.6e-6))
+    figures = measure.dac_settling(time, {"itl": current}, list(zip(EDGES[:-1], EDGES[1:])), RESET, HALF)
+    error, first = expected_error(100e-9, 150e-9, 0.6e-6)
+    assert figures["error_pct"] == pytest.approx(100 * abs(error), rel=2e-3)
+    assert figures["first_half_pct"] == pytest.approx(100 * abs(first), rel=2e-3)
+    assert figures["settle_us"] == pytest.approx(0.6 * math.log((50 / 150) / 0.002), rel=2e-3)
+
+
+def test_dac_settling_step_down_is_a_magnitude():
+    time = uneven_time(EDGES[-1])
+    current = word_steps(time, (150e-9, 100e-9, 100e-9, 100e-9), (0.6e-6, 0.6e-6, 0.6e-6))
+    figures = measure.dac_settling(time, {"itl": current}, list(zip(EDGES[:-1], EDGES[1:])), RESET, HALF)
+    error, _ = expected_error(150e-9, 100e-9, 0.6e-6)
+    assert error > 0
+    assert figures["error_pct"] == pytest.approx(100 * error, rel=2e-3)
+
+
+@pytest.mark.parametrize("order", [("fast", "slow"), ("slow", "fast")])
+def test_dac_settling_worst_in_both_orders(order):
+    time = uneven_time(EDGES[-1])
+    taus = {"fast": (0.3e-6,) * 3, "slow": (0.3e-6, 0.8e-6, 0.3e-6)}
+    levels = (100e-9, 120e-9, 160e-9, 140e-9)
+    outputs = {name: word_steps(time, levels, taus[name]) for name in order}
+    figures = measure.dac_settling(time, outputs, list(zip(EDGES[:-1], EDGES[1:])), RESET, HALF)
+    error, _ = expected_error(120e-9, 160e-9, 0.8e-6)
+    assert figures["error_pct"] == pytest.approx(100 * abs(error), rel=2e-3)
+
+
+def test_dac_settling_unsettled_tail_fails():
+    time = uneven_time(EDGES[-1])
+    current = word_steps(time, (100e-9, 150e-9, 150e-9, 150e-9), (5e-6, 0.3e-6, 0.3e-6))
+    with pytest.raises(MeasurementError, match="still moves"):
+        measure.dac_settling(time, {"itl": current}, list(zip(EDGES[:-1], EDGES[1:])), RESET, HALF)
+
+
+def test_dac_settling_short_segment_fails():
+    time = uneven_time(EDGES[-1])
+    current = word_steps(time, (100e-9, 150e-9, 150e-9, 150e-9), (0.3e-6,) * 3)
+    with pytest.raises(MeasurementError, match="settled tail"):
+        measure.dac_settling(time, {"itl": current}, [(10e-6, 18e-6)], RESET, HALF)
+
+
+def test_dac_settling_rejects_nan():
+    time = uneven_time(EDGES[-1])
+    current = word_steps(time, (100e-9, 150e-9, 150e-9, 150e-9), (0.3e-6,) * 3)
+    current[len(current) // 2] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.dac_settling(time, {"itl": current}, list(zip(EDGES[:-1], EDGES[1:])), RESET, HALF)
+
+
+def test_dac_settling_step_outside_record_fails():
+    time = uneven_time(EDGES[-1])
+    current = word_steps(time, (100e-9, 150e-9, 150e-9, 150e-9), (0.3e-6,) * 3)
+    with pytest.raises(MeasurementError, match="outside"):
+        measure.dac_settling(time, {"itl": current}, [(40e-6, 60e-6)], RESET, HALF)

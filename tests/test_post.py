@@ -236,3 +236,32 @@ def test_noise_without_total(capsys, tmp_path):
     code, figures, message = run(capsys, "noise", str(tmp_path))
     assert code != 0 and not figures
     assert "onoise_total" in message
+
+
+# ------------------------------------------------------------------------------
+# DAC settling
+# ------------------------------------------------------------------------------
+
+def write_dac_settling(folder, **parameters):
+    time = np.linspace(0, 55e-6, 11001)
+    current = np.where(time < 10e-6, 100e-9, 125e-9 - 25e-9 * np.exp(-np.clip(time - 10e-6, 0, None) / 0.5e-6))
+    write_waveform(folder / "dac_settling.dat", ("time", "itl", "itr"), time, current, current)
+    write_parameters(folder / "dac_settling.par", **parameters)
+
+
+def test_dac_settling(capsys, tmp_path):
+    write_dac_settling(tmp_path, t_first=10e-6, t_second=25e-6, t_third=40e-6, t_stop=55e-6,
+                       reset=2e-6, half=2.865e-6)
+    code, figures, _ = run(capsys, "dac_settling", str(tmp_path))
+    assert code == 0
+    first = -0.2 * 0.5 / 2.865 * (math.exp(-2 / 0.5) - math.exp(-4.865 / 0.5))
+    second = -0.2 * 0.5 / 2.865 * (math.exp(-6.865 / 0.5) - math.exp(-9.73 / 0.5))
+    assert figures["error_pct"] == pytest.approx(100 * abs(first + second) / 2, rel=1e-2)
+    assert figures["settle_us"] == pytest.approx(0.5 * math.log(0.2 / 0.002), rel=1e-2)
+
+
+def test_dac_settling_missing_key(capsys, tmp_path):
+    write_dac_settling(tmp_path, t_first=10e-6, t_second=25e-6, t_third=40e-6, t_stop=55e-6, reset=2e-6)
+    code, figures, message = run(capsys, "dac_settling", str(tmp_path))
+    assert code != 0 and not figures
+    assert "half" in message
