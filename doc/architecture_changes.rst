@@ -54,8 +54,13 @@ The input mirrors are PMOS 8/8, the output mirrors PMOS 8/8 and NMOS 2/8.
 ===================
 
 The bias cell makes every output from 20 cascoded NMOS units of 50 nA. The
-DAC reference is 50 nA. The DAC has 6.25 nA units for the upper five bits
-and a sub-reference of 32 units for the lower five. The PMOS diode pins of
+DAC reference is 200 nA (four bias units). The DAC has 25 nA units for the
+upper five bits and a sub-reference of 32 units for the lower five. Every
+bit steers its current between the tuning mirror and the supply, so the
+unit nodes do not move when the word changes. The tuning mirror divides the
+DAC current by four, and its three outputs are stacked pfet_01v8_lvt
+devices (two of 0.42/16) near 0.5 V of overdrive, for low channel noise.
+The DAC full scale stays 200 nA at the outputs. The PMOS diode pins of
 the comparator sit near vdd - 1.1 V, not vdd - 0.75 V, because pfet_01v8
 needs about 1.0 to 1.2 V of gate-source voltage at these currents.
 
@@ -71,7 +76,9 @@ unity feedback, and the flag delay from a +-50% trial at word 704.
 5. Known open points
 ====================
 
-The DAC output settles to 0.2% in 8 to 12 us after a word change, longer
-than the 2 us reset of a trial. The DAC reference needs about 24 us after
-the supply ramp to start. The core's open-loop rate falls by about 10% as
-|y| approaches 0.9 FS. The output noise is 2.5 nA against 2 nA.
+The core's open-loop rate falls by about 10% as |y| approaches 0.9 FS. The
+output noise is 2.4 nA against 2 nA. An output copy of the DAC needs about
+0.55 V between vdd and its tuning input. At ss_cold an output held at
+1.07 V gives 0.7% less than one at 0.37 V at 100 nA, and 2.4% less at
+150 nA (DAC settling bench at ss_cold), so the tuning inputs should stay
+below about 1.0 V there.

@@ -201,3 +201,106 @@ stepping at every point of the 0.80 to 1.00 FS sweeps.
 
 *Fix.* The sweeps cover 0.87 to 0.93 FS, which needs gmin stepping only at
 each sweep's first point; one run takes about 16 s.
+
+14. DAC output disturbed by a word change
+=========================================
+
+*Seen.* After the word stepped from 511 to 512 the DAC output spiked to
+437 nA, fell back within about 2 us and then crept by 1% for more than
+20 us. A trial's summed count would have been off by 1.0% after that step,
+by 3.4% after 512 to 768 and by 3.1% after 768 to 640 (scratch run of the
+settling stimulus on the previous bias and DAC cells at tt, outputs near
+1.5 V and 0.3 V).
+
+*Cause.* A bit that turned on had its unit and cascode nodes at 0 V, and
+their charge was drawn through the mirror diode. The nodes that turned off
+collapsed and coupled into the reference and lower gate lines. The lower
+gate line, 63 wide cascodes and 63 units on 6.25 nA, dropped 9 mV and
+needed tens of microseconds to recover.
+
+*Fix.* Every bit now steers its current between the mirror and the supply,
+through a switch pair driven by the bit and its complement from an inverter
+in the cell, so no unit node moves. The units carry 25 nA from a 200 nA
+reference, the cascodes are 2/0.5 (upper) and low-threshold 0.42/1
+(lower), and the tuning mirror takes the DAC current into four diode stacks
+for each output stack (4 to 1). The worst trial error is now 0.019% at tt,
+0.022% at ss_cold and 0.023% at ff_hot, and the output is within 0.2% of
+its settled value 2.3 us, 3.0 us and 2.3 us after the step
+(``signoff sim signoff/cuetau.toml dac_settling --corner C -j 2``).
+
+15. Lower DAC segment stepping down at every 32-code carry
+==========================================================
+
+*Seen.* In the first cut of the steered DAC the current fell at every carry
+into the upper bits, by 1.45 LSB at word 416 and 0.48 LSB at word 832
+(word-by-word DC check of the cells at tt, words 376 to 852).
+
+*Cause.* With 2/0.25 self cascodes the lower units sat at 30 mV of drain
+voltage, below four thermal voltages, where their current follows the
+drain voltage by about 3% a millivolt. The short cascodes let the units of
+the switched bits, whose cascode drains sit at the mirror node, run 3.2%
+above those of the lower reference.
+
+*Fix.* Low-threshold cascodes 0.42/1 over 0.42/2 units hold the units at
+90 mV. The same check gives a differential nonlinearity of -0.37 to
++0.08 LSB from word 384 to 845, monotonic.
+
+16. Bias pin overdriven at power-up, ss_cold
+============================================
+
+*Seen.* With the supply and the bench bias ramped together, the ibias pin
+stood at 2.5 V at 12 us and fell by about 0.05 V a microsecond, and the
+DAC output wandered between 112 and 121 nA until 40 us (scratch power-up
+run of the bias and DAC cells at ss_cold).
+
+*Cause.* The level-shift device XR (0.5/4), with its gate on the rising
+supply, could not take the ramping 1 uA early in the ramp, so the pin rose
+above the supply. At 1.62 V and 0 C it saturates only just above 1 uA,
+which left about 0.1 uA to discharge the 2.2 pF of cascode gates on the
+pin.
+
+*Fix.* XR is 1/4. The pin then settles by 13 us at ss_cold. The units keep
+0.125 to 0.148 V of drain voltage against a saturation voltage of 0.068 to
+0.084 V, and I_B changes by less than 0.05% (DC operating point of the bias
+cell at the three locked corners).
+
+17. DAC start-up
+================
+
+The previous DAC reached 0.2% of its final output 33.6 us after the supply
+ramp began (scratch power-up run of the bias and DAC cells at tt), because
+50 nA charged the reference gate line and 6.25 nA the lower one. With the
+200 nA reference, the smaller cascodes and the bias fix of note 16, the
+whole-tile start-up bench settles 6.6 us after the reset release at tt,
+10.8 us at ss_cold and 4.0 us at ff_hot, against 20 us, and the core no
+longer locks at ss_cold (``signoff sim signoff/cuetau.toml startup
+--corner C -j 2``, final common mode 0.587, 0.615 and 0.549 uA).
+
+18. Attempt 3 on the noise row
+==============================
+
+The DAC's share of the output noise came from the channel noise of the two
+output copies alone. The part common to itl and itr cancels in the
+differential output. The copies were moved from pfet_01v8 1.6/16 (gm/Id
+9.9 per volt) to stacks of two pfet_01v8_lvt 0.42/16 with about 0.5 V of
+overdrive, which lowers their noise current by a factor of 0.56 in a
+single-device .noise run at 110 nA. The table gives the result (noise bench
+at tt, ``signoff sim signoff/cuetau.toml noise --corner tt -j 2``).
+
+.. list-table:: The DAC share and the total output noise after attempt 3.
+   :header-rows: 1
+
+   * - Temperature
+     - DAC share
+     - Output noise
+   * - 27 C
+     - 0.45 nA (was 0.79 nA)
+     - 2.40 nA
+   * - 85 C
+     - 0.44 nA (was 0.77 nA)
+     - 2.37 nA
+
+The row is still missed. The tuning devices (1.54 nA) and the output path
+(1.50 nA) dominate what remains. The supply power at tt rose from 33.0 uW
+to 34.9 uW (``signoff sim signoff/cuetau.toml power --corner tt -j 2``)
+with the steered DAC, its 200 nA reference and the 4 to 1 mirror.
