@@ -4,7 +4,7 @@
 
 LOGIC    := build/logic
 IVERILOG := iverilog -g2012 -I tb
-BENCHES  := function ramp linearity noise overflow power stability startup calibration model
+BENCHES  := function ramp linearity noise overflow power stability startup trial loop overload calibration model
 
 CONTROLLER := rtl/calibration_controller.sv
 MODEL      := model/integrator_model.sv

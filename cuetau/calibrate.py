@@ -17,11 +17,13 @@ from cuetau.measure import MeasurementError
 
 ROOT          = Path(__file__).resolve().parent.parent
 BUILD         = ROOT / "build" / "logic"
+CONTROLLER    = ROOT / "rtl" / "calibration_controller.sv"
 MODEL_WORDS   = (448, 704)      # two words bracket the calibrated range
 DELAY_WORD    = 704             # trial word for the flag delay
 I_LSB         = 200e-9 / 1024   # A, nominal DAC step
 NGSPICE_LIMIT = 1800            # s, one block run
 VVP_LIMIT     = 600             # s, one model run
+CLOCK_PERIOD  = 10e-9           # s, controller clock
 
 
 class RunError(RuntimeError):
@@ -125,6 +127,23 @@ def delay_run(context, word, thresholds):
                                thresholds["negative_pct"] * measure.FULL_SCALE / 100, par["vdd"])
 
 
+def trial_run(context, word):
+    folder, _ = simulate(context, "trial", f"trial_{word}", {"word": word})
+    return post.trial_bench(folder)
+
+
+def controller_parameters():
+    """TARGET and COUNT_OFFSET as the controller RTL declares them."""
+    text = CONTROLLER.read_text()
+    values = {}
+    for name in ("TARGET", "COUNT_OFFSET"):
+        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
+        if len(found) != 1:
+            raise RunError(f"{CONTROLLER}: {len(found)} declarations of {name}, one expected")
+        values[name] = int(found[0])
+    return values
+
+
 def model_parameters(context):
     """Model settings of this corner from transistor block runs."""
     ramps = {word: ramp_run(context, word) for word in MODEL_WORDS}
@@ -180,6 +199,19 @@ def calibration(context):
     figures = {"ugf_khz": confirm["ugf_khz"], "word": word, "loss_at_word": confirm["loss"],
                "model_k_tau": settings["k_tau"], "model_i_zero_na": settings["i_zero"] * 1e9,
                "model_flag_delay_ns": settings["flag_delay"] * 1e9}
+
+    # Frequency that the controller would settle on, from a transistor trial at the word
+    controller = controller_parameters()
+    trial = trial_run(context, word)
+    count = measure.controller_count((trial["time_pos_us"] * 1e-6, trial["time_neg_us"] * 1e-6),
+                                     CLOCK_PERIOD, controller["COUNT_OFFSET"])
+    figures.update({
+        "ugf_self_khz":       measure.self_calibrated(confirm["ugf_khz"], count, controller["TARGET"]),
+        "count_at_word":      count,
+        "trial_time_pos_us":  trial["time_pos_us"],
+        "trial_time_neg_us":  trial["time_neg_us"],
+        "trial_over_ramp_tau": (trial["time_pos_us"] + trial["time_neg_us"]) / 2 / confirm["tau_us"],
+    })
     return figures
 
 

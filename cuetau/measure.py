@@ -232,6 +232,113 @@ def flag_delays(time, y, flag_pos, flag_neg, release_pos, release_neg, th_pos, t
 
 
 # ------------------------------------------------------------------------------
+# Trial rate profile (trial bench)
+# ------------------------------------------------------------------------------
+
+PROFILE_LEVELS = (0.05, 0.1, 0.2, 0.3, 0.5, 0.7, 0.8, 0.9)   # of FS
+PROFILE_SPAN   = 0.025                                      # FS either side of a level
+
+
+def level_time(time, values, level, release):
+    return first_crossing(time, values, level * FULL_SCALE, release, rising=True)
+
+
+def level_rate(time, values, low, high, release):
+    """Mean rate between two output levels, in A/s, from their first crossings."""
+    duration = level_time(time, values, high, release) - level_time(time, values, low, release)
+    if not duration > 0:
+        raise MeasurementError(f"the output passes {high:g} FS before {low:g} FS")
+    return (high - low) * FULL_SCALE / duration
+
+
+def trial_half(time, y, flag, release, end, x, vdd, name):
+    """Flag time, start lag and rate profile of one half, y taken positive-going."""
+    require_positive(x=x, vdd=vdd)
+    time, y = check_record(time, y)
+    _, flag = check_record(time, flag)
+    if not time[0] <= release < end <= time[-1]:
+        raise MeasurementError(f"half from {release:g} s to {end:g} s is outside the record")
+    inside = (time >= release) & (time <= end)
+    time, y, flag = time[inside], y[inside], flag[inside]
+
+    flag_time = first_crossing(time, flag, vdd / 2, release, rising=True) - release
+    rate_start = level_rate(time, y, 0.2, 0.3, release)
+    rate_end = level_rate(time, y, 0.8, 0.9, release)
+
+    # tau of the half is the one that gives its 0.2 to 0.3 FS rate
+    tau = x / rate_start
+    lag = level_time(time, y, 0.2, release) - 0.2 * FULL_SCALE / rate_start - release
+    figures = {
+        f"time_{name}_us":        flag_time * 1e6,
+        f"lag_{name}_us":         lag * 1e6,
+        f"tau_{name}_us":         tau * 1e6,
+        f"flag_over_tau_{name}":  flag_time / tau,
+        f"rate_ratio_{name}_pct": 100 * (rate_end / rate_start - 1),
+    }
+    for level in PROFILE_LEVELS:
+        local = level_rate(time, y, level - PROFILE_SPAN, level + PROFILE_SPAN, release)
+        figures[f"profile_{name}_{round(100 * level)}"] = local / rate_start
+    return figures
+
+
+def trial(time, y, common_mode, flag_pos, flag_neg, halves, x, vdd, window):
+    """Both halves of a trial, each from its own reset.
+
+    halves holds (release, end) of the positive and the negative half. The
+    common mode at each release must lie inside the class-A window, or the
+    half did not start from a proper reset.
+    """
+    time, common_mode = check_record(time, common_mode)
+    (release_pos, end_pos), (release_neg, end_neg) = halves
+    if not end_pos <= release_neg:
+        raise MeasurementError("the negative half must follow the positive one")
+    y = np.asarray(y)
+
+    figures = {}
+    for name, sign, flag, release, end in (("pos", 1, flag_pos, release_pos, end_pos),
+                                           ("neg", -1, flag_neg, release_neg, end_neg)):
+        common = float(np.interp(release, time, common_mode))
+        if not window[0] <= common <= window[1]:
+            raise MeasurementError(f"common mode {common:.4g} A at the {name} release is outside "
+                                   f"{window[0]:g} to {window[1]:g} A")
+        figures.update(trial_half(time, sign * y, flag, release, end, x, vdd, name))
+        figures[f"common_mode_{name}_ua"] = common * 1e6
+    figures["rate_ratio_pct"] = max(figures["rate_ratio_pos_pct"], figures["rate_ratio_neg_pct"], key=abs)
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Controller count of a trial (calibration bench)
+# ------------------------------------------------------------------------------
+
+SAMPLE_LATENCY = 3   # cycles, the sampling edge and two synchroniser stages
+
+
+def controller_count(flag_times, period, offset):
+    """Summed count of the halves, as the controller takes it.
+
+    A flag rising t after the release edge is sampled on edge floor(t/T) + 1
+    and seen two edges later, and the controller then removes its offset.
+    """
+    require_positive(period=period)
+    if not flag_times:
+        raise MeasurementError("no half given")
+    if offset < 0 or offset != int(offset):
+        raise MeasurementError(f"count offset {offset!r} is not a whole number of cycles")
+    total = 0
+    for flag_time in flag_times:
+        require_positive(flag_time=flag_time)
+        total += max(0, math.floor(flag_time / period) + SAMPLE_LATENCY - int(offset))
+    return total
+
+
+def self_calibrated(ugf_khz, count, target):
+    """Unity-gain frequency at which the controller's count would equal its target."""
+    require_positive(ugf_khz=ugf_khz, count=count, target=target)
+    return ugf_khz * count / target
+
+
+# ------------------------------------------------------------------------------
 # DAC law from two ramp fits (calibration and model benches)
 # ------------------------------------------------------------------------------
 
@@ -285,6 +392,60 @@ def startup(time, y, common_mode, t_release, y_target, band, cm_window, cm_band)
     settled = max(settle_time(time, y, t_release, y_target, band),
                   settle_time(time, common_mode, t_release, cm_final, cm_band))
     return {"settle_us": settled * 1e6, "common_mode_final_ua": cm_final * 1e6}
+
+
+# ------------------------------------------------------------------------------
+# Recovery from overload (overload bench)
+# ------------------------------------------------------------------------------
+
+OVERLOAD_REACH = 0.9   # of FS, output needed during an overload
+
+
+def recovery_time(time, y, common_mode, start, end, stop, sign, band, window):
+    """Time from the end of an overload until the output is back within the
+    band around zero with its common mode inside the window, for good."""
+    require_positive(band=band)
+    if sign not in (1, -1):
+        raise MeasurementError(f"sign {sign!r} is not +1 or -1")
+    if not time[0] <= start < end < stop <= time[-1]:
+        raise MeasurementError(f"overload from {start:g} s to {end:g} s, record to {stop:g} s, is outside the record")
+    during = (time >= start) & (time <= end)
+    if not np.max(sign * y[during], initial=-np.inf) >= OVERLOAD_REACH * FULL_SCALE:
+        raise MeasurementError(f"output never reaches {sign * OVERLOAD_REACH:g} FS during the overload at {start:g} s")
+
+    after = (time >= end) & (time <= stop)
+    t = time[after]
+    excess = np.maximum.reduce([np.abs(y[after]) - band, window[0] - common_mode[after],
+                                common_mode[after] - window[1]])
+    outside = np.flatnonzero(excess > 0)
+    recovered = end
+    if len(outside):
+        last = outside[-1]
+        if last == len(t) - 1:
+            raise MeasurementError(f"no recovery within {(stop - end) * 1e6:.3g} us of the overload at {start:g} s")
+        fraction = excess[last] / (excess[last] - excess[last + 1])
+        recovered = t[last] + fraction * (t[last + 1] - t[last])
+    if stop - recovered < SETTLED_HOLD:
+        raise MeasurementError(f"record ends {(stop - recovered) * 1e6:.3g} us after recovery")
+    return recovered - end
+
+
+def overload(time, y, common_mode, overloads, band, window):
+    """Worst recovery over overloads given as (start, end, stop, sign)."""
+    time, y = check_record(time, y)
+    _, common_mode = check_record(time, common_mode)
+    if not overloads:
+        raise MeasurementError("no overload given")
+    figures = {}
+    for start, end, stop, sign in overloads:
+        name = "pos" if sign > 0 else "neg"
+        if f"recovery_{name}_us" in figures:
+            raise MeasurementError(f"two overloads of sign {sign}")
+        figures[f"recovery_{name}_us"] = 1e6 * recovery_time(time, y, common_mode, start, end, stop, sign,
+                                                             band, window)
+    figures["recovery_us"] = max(figures.values())
+    figures["peak_common_mode_ua"] = 1e6 * float(np.max(common_mode))
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -359,6 +520,71 @@ def loop_record(name, frequency, gain):
         f"margin_{name}_deg":    margin,
         f"crossover_{name}_khz": unity * 1e-3,
     }
+
+
+# ------------------------------------------------------------------------------
+# Excess phase of the unity-feedback loop (loop bench)
+# ------------------------------------------------------------------------------
+
+STAGE_TOLERANCE = 1.0   # deg, stage lags against the loop's excess phase
+
+
+def wrap_degrees(angle):
+    return (angle + 180) % 360 - 180
+
+
+def phase_at(frequency, ratio, at):
+    """Unwrapped phase of a response in degrees, interpolated in log frequency."""
+    frequency, ratio = check_record(frequency, ratio)
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasurementError("frequencies are not positive and strictly ascending")
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasurementError(f"{at:g} Hz is outside the sweep")
+    if np.any(ratio == 0):
+        raise MeasurementError("a response is zero")
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    return float(np.interp(math.log(at), np.log(frequency), phase))
+
+
+def open_loop(closed):
+    """Loop gain A = H/(1 - H) of a unity-feedback loop from its closed-loop response H."""
+    closed = np.asarray(closed)
+    if np.any(closed == 1):
+        raise MeasurementError("closed-loop response of exactly 1 gives an infinite loop gain")
+    return closed / (1 - closed)
+
+
+def excess_phase(frequency, closed, at):
+    """Phase lag of the loop gain beyond an ideal integrator's 90 degrees."""
+    frequency, (closed,) = check_vectors(frequency, closed)
+    excess = wrap_degrees(-90 - phase_at(frequency, open_loop(closed), at))
+    if not -90 < excess < 90:
+        raise MeasurementError(f"loop gain at {at:g} Hz is {excess:.1f} deg past -90 deg, "
+                               "not an integrator with negative feedback")
+    return excess
+
+
+def loop_phases(frequency, closed, chain, at):
+    """Excess phase at one frequency, and the lag of each stage of the loop.
+
+    chain lists (name, signal, nominal phase in degrees) around the loop from
+    the error current to the output, the output being the last. The stage
+    lags must add up to the excess phase, so a misread probe fails.
+    """
+    if len(chain) < 2:
+        raise MeasurementError("the chain needs an error signal and at least one stage")
+    excess = excess_phase(frequency, closed, at)
+    unity, _ = crossover(frequency, open_loop(np.asarray(closed)))
+    figures = {"excess_phase_deg": excess, "loop_unity_khz": unity * 1e-3}
+    total = 0.0
+    for (_, before, _), (name, after, nominal) in zip(chain, chain[1:]):
+        ratio = np.asarray(after) / np.asarray(before)
+        lag = wrap_degrees(nominal - phase_at(frequency, ratio, at))
+        figures[f"lag_{name}_deg"] = lag
+        total += lag
+    if abs(total - excess) > STAGE_TOLERANCE:
+        raise MeasurementError(f"stage lags add to {total:.2f} deg, the loop's excess phase is {excess:.2f} deg")
+    return figures
 
 
 # ------------------------------------------------------------------------------

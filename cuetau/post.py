@@ -53,6 +53,27 @@ def startup_bench(folder):
                            par["y_target"], par["band"], (par["cm_low"], par["cm_high"]), par["cm_band"])
 
 
+def trial_bench(folder):
+    wave = read_waveform(folder / "trial.dat")
+    keys = ("t_release_pos", "t_reset_pos", "t_release_neg", "t_reset_neg", "x_trial", "vdd",
+            "cm_low", "cm_high")
+    par = read_parameters(folder / "trial.par", keys)
+    halves = ((par["t_release_pos"], par["t_reset_pos"]), (par["t_release_neg"], par["t_reset_neg"]))
+    return measure.trial(wave.scale, wave.real("y"), wave.real("common_mode"), wave.real("ovf_pos"),
+                         wave.real("ovf_neg"), halves, par["x_trial"], par["vdd"],
+                         (par["cm_low"], par["cm_high"]))
+
+
+def overload_bench(folder):
+    wave = read_waveform(folder / "overload.dat")
+    keys = ("t_start_pos", "t_end_pos", "t_start_neg", "t_end_neg", "t_stop", "band", "cm_low", "cm_high")
+    par = read_parameters(folder / "overload.par", keys)
+    overloads = ((par["t_start_pos"], par["t_end_pos"], par["t_start_neg"], 1),
+                 (par["t_start_neg"], par["t_end_neg"], par["t_stop"], -1))
+    return measure.overload(wave.scale, wave.real("y"), wave.real("common_mode"), overloads, par["band"],
+                            (par["cm_low"], par["cm_high"]))
+
+
 def ac_vectors(wave, names):
     vectors = [wave.column(name) for name in names]
     for name, values in zip(names, vectors):
@@ -71,6 +92,33 @@ def tian_gain(path):
     wave = read_waveform(path)
     vectors = ac_vectors(wave, ("v1", "i1", "v2", "i2"))
     return wave.scale, measure.tian_loop_gain(wave.scale, *vectors)
+
+
+LOOP_FREQUENCY = 100e3   # Hz, the calibrated unity-gain frequency
+LOOP_CHAIN     = (       # stage, its signal and the nominal phase of the stage
+    ("error",          0),
+    ("input_mirror",   0),
+    ("integration",    90),
+    ("tuning",         0),
+    ("output_device",  180),
+    ("output_mirror",  0),
+)
+LOOP_SIGNALS   = ("error", "core_in", "capacitor", "source", "core_out", "y")
+
+
+def loop_bench(folder):
+    wave = read_waveform(folder / "loop.dat")
+    par = read_parameters(folder / "loop.par", ("common_mode", "cm_low", "cm_high", "x_ac"))
+    if not par["cm_low"] <= par["common_mode"] <= par["cm_high"]:
+        raise MeasurementError(f"common mode {par['common_mode']:.4g} A at the operating point is outside "
+                               f"{par['cm_low']:g} to {par['cm_high']:g} A")
+    if par["x_ac"] == 0:
+        raise MeasurementError("drive amplitude is zero")
+    signals = ac_vectors(wave, LOOP_SIGNALS)
+    chain = [(name, signal, nominal) for (name, nominal), signal in zip(LOOP_CHAIN, signals)]
+    figures = measure.loop_phases(wave.scale, signals[-1] / par["x_ac"], chain, LOOP_FREQUENCY)
+    figures["common_mode_ua"] = par["common_mode"] * 1e6
+    return figures
 
 
 def stability_bench(folder):
@@ -130,6 +178,9 @@ BENCHES = {
     "ramp":      ramp_bench,
     "overflow":  overflow_bench,
     "startup":   startup_bench,
+    "loop":      loop_bench,
+    "trial":     trial_bench,
+    "overload":  overload_bench,
     "stability": stability_bench,
     "noise":     noise_bench,
 }
