@@ -206,10 +206,10 @@ def calibration(context):
     count = measure.controller_count((trial["time_pos_us"] * 1e-6, trial["time_neg_us"] * 1e-6),
                                      CLOCK_PERIOD, controller["COUNT_OFFSET"])
     figures.update({
-        "ugf_self_khz":       measure.self_calibrated(confirm["ugf_khz"], count, controller["TARGET"]),
-        "count_at_word":      count,
-        "trial_time_pos_us":  trial["time_pos_us"],
-        "trial_time_neg_us":  trial["time_neg_us"],
+        "ugf_self_khz":        measure.self_calibrated(confirm["ugf_khz"], count, controller["TARGET"]),
+        "count_at_word":       count,
+        "trial_time_pos_us":   trial["time_pos_us"],
+        "trial_time_neg_us":   trial["time_neg_us"],
         "trial_over_ramp_tau": (trial["time_pos_us"] + trial["time_neg_us"]) / 2 / confirm["tau_us"],
     })
     return figures

@@ -95,15 +95,14 @@ def tian_gain(path):
 
 
 LOOP_FREQUENCY = 100e3   # Hz, the calibrated unity-gain frequency
-LOOP_CHAIN     = (       # stage, its signal and the nominal phase of the stage
-    ("error",          0),
-    ("input_mirror",   0),
-    ("integration",    90),
-    ("tuning",         0),
-    ("output_device",  180),
-    ("output_mirror",  0),
+LOOP_CHAIN     = (       # stage, the signal it ends on, its nominal phase in degrees
+    ("error",          "error",     0),
+    ("input_mirror",   "core_in",   0),
+    ("integration",    "capacitor", 90),
+    ("tuning",         "source",    0),
+    ("output_device",  "core_out",  180),
+    ("output_mirror",  "y",         0),
 )
-LOOP_SIGNALS   = ("error", "core_in", "capacitor", "source", "core_out", "y")
 
 
 def loop_bench(folder):
@@ -114,8 +113,8 @@ def loop_bench(folder):
                                f"{par['cm_low']:g} to {par['cm_high']:g} A")
     if par["x_ac"] == 0:
         raise MeasurementError("drive amplitude is zero")
-    signals = ac_vectors(wave, LOOP_SIGNALS)
-    chain = [(name, signal, nominal) for (name, nominal), signal in zip(LOOP_CHAIN, signals)]
+    signals = ac_vectors(wave, [signal for _, signal, _ in LOOP_CHAIN])
+    chain = [(name, signal, nominal) for (name, _, nominal), signal in zip(LOOP_CHAIN, signals)]
     figures = measure.loop_phases(wave.scale, signals[-1] / par["x_ac"], chain, LOOP_FREQUENCY)
     figures["common_mode_ua"] = par["common_mode"] * 1e6
     return figures

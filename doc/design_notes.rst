@@ -201,3 +201,126 @@ stepping at every point of the 0.80 to 1.00 FS sweeps.
 
 *Fix.* The sweeps cover 0.87 to 0.93 FS, which needs gmin stepping only at
 each sweep's first point; one run takes about 16 s.
+
+14. Second trial half started from a disturbed reset
+====================================================
+
+*Seen.* In the first trial bench the -50% half reached its flag 4.20 us
+after release and the +50% half 2.90 us after release, at word 704 and tt
+(scratch run of that bench's deck). The flag delays of the two halves were
+-2.8 ns and +22.0 ns against the static thresholds of the overflow bench.
+
+*Cause.* The +50% half ran to 8 us, far past overflow, and the reset that
+followed lasted 2 us. After a half at full scale, the tuning inputs itl and
+itr and the output common mode need about 5 us of reset to come back. The
+common mode fell to 0.15 uA early in that reset and was 0.36 uA after 2 us
+and 0.45 uA after 3 us (scratch trial at word 597, tt).
+
+*Fix.* The trial bench resets each half at 1.25 times its expected flag
+time and holds the reset before the -50% half for 6 us. The bench fails
+unless the common mode at each release lies within 0.4 to 0.7 uA. At word
+704 and tt both halves then reach the flag in 2.89 us, with flag delays of
+-3.7 ns and -3.5 ns (calibration bench at tt). The controller's count
+offset took 2 cycles for a 24.8 ns flag delay, which came from the
+disturbed half. The controller itself holds each reset for 2 us, so on
+silicon its -50% halves start from the same disturbed state.
+
+15. Open-loop rate falls toward full scale
+==========================================
+
+*Seen.* In the trial at word 563 the open-loop rate from 0.8 to 0.9 FS is
+15.2% below the rate from 0.2 to 0.3 FS at tt, 14.6% at ss_cold and 15.9%
+at ff_hot (trial bench at each corner). The straight line through the
+0.2 and 0.3 FS points crosses zero 0.31 to 0.33 us after release. The
+table gives the local rate of the +50% half at tt over its rate from 0.2 to
+0.3 FS.
+
+.. list-table:: Local rate of the +50% half at tt, word 563.
+   :header-rows: 1
+
+   * - Output (FS)
+     - 0.05
+     - 0.1
+     - 0.2
+     - 0.3
+     - 0.5
+     - 0.7
+     - 0.8
+     - 0.9
+   * - Rate
+     - 0.765
+     - 0.952
+     - 1.023
+     - 0.984
+     - 0.948
+     - 0.892
+     - 0.866
+     - 0.830
+
+At the calibrated word (600 at tt, 662 at ss_cold, 594 at ff_hot) a half
+reaches its flag 2.07, 2.01 and 2.14 ramp time constants after release
+instead of 1.8, so the controller would count 656, 662 and 657 cycles
+against its target of 573. The frequency that its own count would settle
+on is 114.1 kHz at tt, 111.0 kHz at ss_cold and 117.9 kHz at ff_hot
+(calibration bench at each corner).
+
+*Cause.* The rate falls with the output as design review C3 predicts for
+the drain voltage of M2, and the start lag adds the lags of finding 16.
+
+*Fix.* Open. The core and mirrors are being redesigned.
+
+16. Excess phase of the unity-feedback loop
+===========================================
+
+*Seen.* At word 563 and y = 0 the loop gain lags an ideal integrator by
+29.8 deg at 100 kHz at tt, 30.6 deg at ss_cold and 30.7 deg at ff_hot (loop
+bench at each corner). The loop bench splits the lag into its stages.
+
+.. list-table:: Stage lags at 100 kHz, tt (loop bench).
+   :header-rows: 1
+
+   * - Stage
+     - Signals
+     - Lag (deg)
+   * - Input mirror
+     - pin diode current to core input current
+     - 4.4
+   * - Integration
+     - core input current to capacitor voltage
+     - 11.3
+   * - Tuning loop
+     - capacitor to source s34
+     - 6.9
+   * - Output device
+     - source s34 to core output current
+     - 0.4
+   * - Output mirror
+     - core output current to pin current
+     - 6.7
+
+*Cause.* Scratch copies of the core, run through the same bench at tt, show
+where the lag comes from. Without the 0.25 pF on itl and itr the tuning
+loop lags 1.4 deg and the loop 24.2 deg. Without the 0.25 pF on the four
+signal inputs the integration stage lags 10.0 deg. With the capacitor
+mirror M19 to M22 at W/L 2/2 instead of 10/10, it lags 6.2 deg and the loop
+24.7 deg. The capacitor mirror is thus the largest single lag (about 5 deg),
+followed by the tuning-loop capacitors (5.5 deg), the output mirror and the
+input mirror.
+
+*Fix.* Open. The core and mirrors are being redesigned.
+
+17. Slow recovery from overload
+===============================
+
+*Seen.* After 5 us at twice full scale in unity feedback the output follows
+to about 1.96 uA and the output common mode rises to 1.17 uA at tt. The
+output is back within 1% FS of zero 8.2 us after the input returns to zero,
+and the common mode re-enters 0.4 to 0.7 uA after 11.9 us. The recovery is
+11.9 us at tt, 14.3 us at ss_cold and 11.1 us at ff_hot, against 10 us
+(overload bench at each corner).
+
+*Cause.* Not yet analysed. The common mode far above I_B is the state of
+design review D4, and the common mode returns with a time constant of about
+3 us.
+
+*Fix.* Open.
