@@ -2,72 +2,80 @@
 * integrator_core.spice             log-domain integrator core with replica
 * ============================================================================
 * Translinear loops M1-M2-M3-M4 and M6-M5-M3-M4 (left), M7-M8-M11-M12 and
-* M10-M9-M11-M12 (right). S2 S4/(S1 S3) = 1/2, so each half integrates
-* k = 1/2 of its differential input and the tile's tau is n*phit*C/I_TUNE.
-* Pairs M1/M2, M3/M4 (and their twins) share sources, so body effect cancels
-* around each loop.
+* M10-M9-M11-M12 (right), every loop device at L = 2 um. Pairs M1/M2, M3/M4
+* (and their twins) share sources, so body effect cancels around each loop.
+* The gates, the capacitor mirror and the cascodes add about 1.8 pF to each
+* 5 pF capacitor (function bench with the capacitors halved), so
+* k = S2 S4/(S1 S3) = 0.81 rather than 1/2 keeps the tile's tau at
+* n*phit*C/I_TUNE with C = 5 pF and I_TUNE inside the DAC's range.
 
 .subckt integrator_core vdd vss ib rst ilp iln irp irn itl itr itx yl yr
 
 * ----------------------------------------------------------------------------
-* Integration capacitors, 4 x 1.25 pF a side
+* Integration capacitors, 4 x 1.25 pF a side, with lead resistors
 * ----------------------------------------------------------------------------
-XCL1 capl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
-XCL2 capl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
-XCL3 capl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
-XCL4 capl vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
-XCR1 capr vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
-XCR2 capr vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
-XCR3 capr vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
-XCR4 capr vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+* The 45 kohm in series with each capacitor puts a zero at 0.7 MHz. In the
+* log domain it advances the output by R*C for every state, which cancels
+* the lag of the capacitor mirror after a reset release and most of the
+* loop's excess phase. The reset switches act on capl, not on the plates.
+XCL1 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCL2 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCL3 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCL4 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCR1 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCR2 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCR3 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XCR4 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
+XRL  capl platel vss sky130_fd_pr__res_high_po_0p35 l=45                $ 45 kohm, R*C 0.22 us
+XRR  capr plater vss sky130_fd_pr__res_high_po_0p35 l=45                $ twin
 
 * ----------------------------------------------------------------------------
-* Regulator compensation, 0.25 pF on each regulated input
+* Regulator compensation
 * ----------------------------------------------------------------------------
-* The input node must be the dominant pole of each local loop, because the
-* loop source nodes carry the large low-threshold devices.
-XCC1 ilp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
+* Each regulated input is the dominant pole of its local loop. The tuning
+* inputs carry 0.1 pF only, because their lag reaches the output directly.
+XCC1 ilp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1                $ 0.25 pF
 XCC2 iln vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
 XCC3 irp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
 XCC4 irn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
-XCC5 itl vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
-XCC6 itr vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
+XCC5 itl vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1                  $ 0.1 pF
+XCC6 itr vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 mult=1
 
 * ----------------------------------------------------------------------------
 * Left half
 * ----------------------------------------------------------------------------
-XM1  ilp  vg   s12  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ 25 sq, weak inversion to 1.05 uA
-XM2  d2   capl s12  vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.76 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ S1/8 sets k = S2 S4/(S1 S3) = 1/2
-XM2C capl nb   d2   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58    $ cascode on the tail bias, 0.1 V or more across M2
-XM3  itl  capl s34  vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58  $ S4/4, little gate area on the capacitor
-XM4  yl   vg   s34  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ output, 0.05 to 1.05 uA
-XM5  c5   capl s56  vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.76 ad=5.22 as=5.22 pd=36.58 ps=36.58    $ twin of M2
-XM5C d5   nb   c5   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58    $ twin of M2C, equal drain voltages
-XM6  iln  vg   s56  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ twin of M1
-XM13 s12  ilp  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator, narrow for VGS above s12
-XM14 s34  itl  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
-XM15 s56  iln  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
-XM19 capl d5   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ 100 um2 for offset, W/L 1 for headroom
-XM20 d5   d5   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ diode of the capacitor mirror
-XM23 capl rst  vrst vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ reset switch, about 300 ohm on
+XM1  ilp  vg   s12   vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29   as=29   pd=200.6 ps=200.6 $ S1 = 50, 200 um2 for offset
+XM2  d2   capl s12   vss sky130_fd_pr__nfet_01v8_lvt w=50  l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ S2 = 25, weak inversion to 0.7 uA
+XM2C capl nb   d2    vss sky130_fd_pr__nfet_01v8_lvt w=25  l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ cascode, keeps M2 saturated at 0.7 uA
+XM3  itl  capl s34   vss sky130_fd_pr__nfet_01v8_lvt w=31  l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58 $ S3 = 15.5 sets k = 0.81
+XM4  yl   vg   s34   vss sky130_fd_pr__nfet_01v8_lvt w=50  l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ S4 = 25, output 0.05 to 1.05 uA
+XM5  c5   capl s56   vss sky130_fd_pr__nfet_01v8_lvt w=50  l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ twin of M2
+XM5C d5   nb   c5    vss sky130_fd_pr__nfet_01v8_lvt w=25  l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ twin of M2C, equal drain voltages
+XM6  iln  vg   s56   vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29   as=29   pd=200.6 ps=200.6 $ twin of M1
+XM13 s12  ilp  vss   vss sky130_fd_pr__nfet_01v8     w=1   l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ regulator, narrow for VGS above s12
+XM14 s34  itl  vss   vss sky130_fd_pr__nfet_01v8     w=1   l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ regulator
+XM15 s56  iln  vss   vss sky130_fd_pr__nfet_01v8     w=1   l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ regulator
+XM19 capl d5   vdd   vdd sky130_fd_pr__pfet_01v8     w=40  l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 um2 for offset, weak inversion
+XM20 d5   d5   vdd   vdd sky130_fd_pr__pfet_01v8     w=40  l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ diode of the capacitor mirror
+XM23 capl rst  vrst  vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset switch, about 300 ohm on
 
 * ----------------------------------------------------------------------------
 * Right half
 * ----------------------------------------------------------------------------
-XM7  irp  vg   s78  vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ twin of M1
-XM8  d8   capr s78  vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.76 ad=5.22 as=5.22 pd=36.58 ps=36.58    $ twin of M2
-XM8C capr nb   d8   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58    $ twin of M2C
-XM11 itr  capr s1112 vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ twin of M3
-XM12 yr   vg   s1112 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ twin of M4
-XM9  c9   capr s910 vss sky130_fd_pr__nfet_01v8_lvt w=18 l=5.76 ad=5.22 as=5.22 pd=36.58 ps=36.58    $ twin of M5
-XM9C d9   nb   c9   vss sky130_fd_pr__nfet_01v8_lvt w=50 l=1 ad=14.5 as=14.5 pd=100.58 ps=100.58    $ twin of M5C
-XM10 irn  vg   s910 vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58  $ twin of M6
-XM16 s78  irp  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
-XM18 s1112 itr vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
-XM17 s910 irn  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ regulator
-XM21 capr d9   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ twin of M19
-XM22 d9   d9   vdd  vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58      $ twin of M20
-XM24 capr rst  vrst vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ reset switch
+XM7  irp  vg   s78   vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29   as=29   pd=200.6 ps=200.6 $ twin of M1
+XM8  d8   capr s78   vss sky130_fd_pr__nfet_01v8_lvt w=50  l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ twin of M2
+XM8C capr nb   d8    vss sky130_fd_pr__nfet_01v8_lvt w=25  l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ twin of M2C
+XM11 itr  capr s1112 vss sky130_fd_pr__nfet_01v8_lvt w=31  l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58 $ twin of M3
+XM12 yr   vg   s1112 vss sky130_fd_pr__nfet_01v8_lvt w=50  l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ twin of M4
+XM9  c9   capr s910  vss sky130_fd_pr__nfet_01v8_lvt w=50  l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6 $ twin of M5
+XM9C d9   nb   c9    vss sky130_fd_pr__nfet_01v8_lvt w=25  l=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ twin of M5C
+XM10 irn  vg   s910  vss sky130_fd_pr__nfet_01v8_lvt w=100 l=2 ad=29   as=29   pd=200.6 ps=200.6 $ twin of M6
+XM16 s78  irp  vss   vss sky130_fd_pr__nfet_01v8     w=1   l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ regulator
+XM18 s1112 itr vss   vss sky130_fd_pr__nfet_01v8     w=1   l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ regulator
+XM17 s910 irn  vss   vss sky130_fd_pr__nfet_01v8     w=1   l=4 ad=0.29 as=0.29 pd=2.58  ps=2.58  $ regulator
+XM21 capr d9   vdd   vdd sky130_fd_pr__pfet_01v8     w=40  l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twin of M19
+XM22 d9   d9   vdd   vdd sky130_fd_pr__pfet_01v8     w=40  l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ twin of M20
+XM24 capr rst  vrst  vss sky130_fd_pr__nfet_01v8     w=4   l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reset switch
 
 * ----------------------------------------------------------------------------
 * Start-up
@@ -90,8 +98,8 @@ XMB2 d4r  ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58
 * Loop gate level
 * ----------------------------------------------------------------------------
 * A regular-threshold diode at I_B tracks the low-threshold gate voltage that
-* puts the loop sources near 0.24 V, within 10 mV at every corner, so the
-* regulators keep their saturation margin and M1 to M12 keep theirs.
+* puts the loop sources near 0.24 V at every corner, so the regulators keep
+* their saturation margin and M1 to M12 keep theirs.
 XMG  vg   vg   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58           $ W/L 1 sets sources near 0.24 V
 
 * ----------------------------------------------------------------------------
@@ -99,9 +107,9 @@ XMG  vg   vg   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 * ----------------------------------------------------------------------------
 * The diode node itx sits at the capacitor voltage for which M4 carries I_B
 * at the present I_TUNE, so the output leaves reset at y = 0 for every word.
-XMR3 itx  itx  s34r vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=2 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ replica of M3, diode
-XMR4 d4r  vg   s34r vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ replica of M4 at I_B
-XMR14 s34r d4r vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ replica of M14
+XMR3 itx  itx  s34r vss sky130_fd_pr__nfet_01v8_lvt w=31 l=2 ad=8.99 as=8.99 pd=62.58 ps=62.58   $ replica of M3, diode
+XMR4 d4r  vg   s34r vss sky130_fd_pr__nfet_01v8_lvt w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6   $ replica of M4 at I_B
+XMR14 s34r d4r vss  vss sky130_fd_pr__nfet_01v8     w=1  l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ replica of M14
 
 * ----------------------------------------------------------------------------
 * Reset level buffer
