@@ -1,12 +1,13 @@
 overflow: static overflow thresholds of the whole tile in unity feedback
 * ============================================================================
-* overflow.sp                       threshold sweeps, both signs
+* overflow.sp                       threshold search, both signs
 * ============================================================================
 .include ../spice/integrator_tile.spice
 .include stimulus.spice
 
 .param word=563
 .csparam vdd_value={vdd}
+.csparam vdd_half={vdd/2}
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and logic
@@ -33,11 +34,25 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(Vfp) i(Vfn) v(ovf_pos) v(ovf_neg)
-dc Ix 0.435u 0.465u 0.5n
+
+* Coarse sweeps of 20 nA in y from 0.70 to 1.06 FS bracket each flag, so a
+* sample far from nominal still gives a figure. Fine sweeps of 1 nA in y then
+* cover the bracket. A flag that never rises leaves its bracket undefined and
+* the run fails.
+dc Ix 0.35u 0.53u 10n
+meas dc x_pos when v(ovf_pos)=$&vdd_half rise=1
+let x_low = x_pos - 10n
+let x_high = x_pos + 10n
+dc Ix $&x_low $&x_high 0.5n
 let y = i(Vfp) - i(Vfn)
 let ovf_pos = v(ovf_pos)
 wrdata overflow_up.dat y ovf_pos
-dc Ix -0.435u -0.465u -0.5n
+
+dc Ix -0.35u -0.53u -10n
+meas dc x_neg when v(ovf_neg)=$&vdd_half rise=1
+let x_low = x_neg + 10n
+let x_high = x_neg - 10n
+dc Ix $&x_low $&x_high -0.5n
 let y = i(Vfp) - i(Vfn)
 let ovf_neg = v(ovf_neg)
 wrdata overflow_down.dat y ovf_neg
