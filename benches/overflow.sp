@@ -35,24 +35,24 @@ set wr_singlescale
 set wr_vecnames
 save i(Vfp) i(Vfn) v(ovf_pos) v(ovf_neg)
 
-* Coarse sweeps of 20 nA in y from 0.70 to 1.06 FS bracket each flag, so a
-* sample far from nominal still gives a figure. Fine sweeps of 1 nA in y then
+* Coarse sweeps of 40 nA in y from 0.50 to 1.06 FS bracket each flag, so a
+* sample far from nominal still gives a figure. Fine sweeps of 2 nA in y then
 * cover the bracket. A flag that never rises leaves its bracket undefined and
 * the run fails.
-dc Ix 0.35u 0.53u 10n
+dc Ix 0.25u 0.53u 20n
 meas dc x_pos when v(ovf_pos)=$&vdd_half rise=1
-let x_low = x_pos - 10n
-let x_high = x_pos + 10n
-dc Ix $&x_low $&x_high 0.5n
+let x_low = x_pos - 20n
+let x_high = x_pos + 20n
+dc Ix $&x_low $&x_high 1n
 let y = i(Vfp) - i(Vfn)
 let ovf_pos = v(ovf_pos)
 wrdata overflow_up.dat y ovf_pos
 
-dc Ix -0.35u -0.53u -10n
+dc Ix -0.25u -0.53u -20n
 meas dc x_neg when v(ovf_neg)=$&vdd_half rise=1
-let x_low = x_neg + 10n
-let x_high = x_neg - 10n
-dc Ix $&x_low $&x_high -0.5n
+let x_low = x_neg + 20n
+let x_high = x_neg - 20n
+dc Ix $&x_low $&x_high -1n
 let y = i(Vfp) - i(Vfn)
 let ovf_neg = v(ovf_neg)
 wrdata overflow_down.dat y ovf_neg
