@@ -201,3 +201,113 @@ stepping at every point of the 0.80 to 1.00 FS sweeps.
 
 *Fix.* The sweeps cover 0.87 to 0.93 FS, which needs gmin stepping only at
 each sweep's first point; one run takes about 16 s.
+
+14. Overflow threshold spread outside the comparator
+====================================================
+
+*Seen.* Nineteen of 20 mismatch samples put a threshold outside the 0.87 to
+0.93 FS sweep (first whole sign-off run).
+
+*Cause.* Part of the spread is the comparator's own: its threshold passes
+single-unit mirrors (XPC, XTD) and its first preamplifier has W = 1 um,
+L = 0.15 um inputs. The rest comes from cells outside it. An operating
+point of the tile without the comparator, at y = 0.9 FS, with each sense
+copy held at the voltage of the device it copies, was run for 20 fixed
+seeds at tt. The table gives the sigma of each error term.
+
+.. list-table:: Threshold error terms outside the comparator, 20 seeds at tt.
+   :header-rows: 1
+
+   * - Term
+     - Sigma
+   * - ovsp minus ovkn, against y
+     - 17.7 nA
+   * - ovsn minus ovkp, against -y
+     - 15.6 nA
+   * - ith from the bias cell, against 0.9 uA
+     - 7.1 nA
+
+The kit's mismatch is a threshold shift only (3.36 mV um for nfet_01v8,
+5.86 mV um for pfet_01v8). At 1.05 uA each output mirror device has
+gm = 10.7 uS, so the PMOS pair XMPS and XMPC gives 11 nA and the NMOS pair
+XMND and XMNO gives 13.6 nA.
+
+*Fix.* Open. The output mirror's copies and the bias cell's threshold units
+alone give about 1.9% FS against the 0.3% FS of the project rows. The copies
+would need about 80 times their gate area, or a sense path that does not
+rely on separately drawn copies.
+
+15. Threshold sweeps too narrow for mismatch
+============================================
+
+*Seen.* The same 19 samples gave no figure, so the sigma rows were not
+measured.
+
+*Cause.* The 0.87 to 0.93 FS sweeps of note 13 cover about one sigma of the
+comparator's spread.
+
+*Fix.* The overflow bench brackets each flag with a coarse sweep of 40 nA in
+y from 0.50 to 1.06 FS, then covers the bracket with a fine sweep of 2 nA.
+One run takes about 9 s at tt (scratch run of the bench at tt). The
+nominal thresholds stay within 0.05% FS of the previous sweeps: 89.25% FS at
+tt, 88.43% FS at ss_cold and 90.21% FS at ff_hot (signoff sim of the
+overflow bench at each corner). A flag that does not rise below 1.06 FS,
+close to the class-A limit, still gives no figure and fails the row. With
+the first comparator 16 of 20 tt samples gave a figure between 72% and
+103% FS, with a sigma of 7.2% FS for each sign (signoff sim of the overflow
+bench with a coarse sweep from 0.70 FS), and 18 of 20 with the sweep from
+0.50 FS.
+
+16. Drain voltage of the sense copies
+=====================================
+
+*Seen.* With the previous comparator the thresholds were 89.30% FS at tt,
+88.48% FS at ss_cold and 90.16% FS at ff_hot (first whole sign-off run).
+
+*Cause.* The copies share one summing node, 0.13 to 0.17 V below the output
+mirror's NMOS diode (operating point of the tile at y = 0.9 FS, three
+corners). The ovs copy at 1 uA moves by 30 nA/V at tt (32 nA/V at
+ss_cold, 26 nA/V at ff_hot), so this alone lowers the threshold by about
+0.45% FS. The rest of the spread over corners is in the threshold chain.
+The ovk copy at 0.15 uA moves by 8 nA/V.
+
+*Fix.* Open. The summing node must be held at a replica of the NMOS diode
+voltage. The ovk copy cannot also be held at the pin voltage by a cascode,
+because in unity feedback the pin sits 0.35 V below the diode at ss_cold
+and 0.24 V above it at ff_hot. Folding it costs a mirror of about 0.15 uA
+in the signal path, whose mismatch (about 2%) and lag exceed the 3 nA that
+the pin voltage error costs at ss_cold.
+
+17. Attempts on the overflow rows
+=================================
+
+The overflow rows and their mismatch rows are not met. The table lists the
+attempts with the figure of the run that measured each.
+
+.. list-table:: Each attempt changed the comparator as described.
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Threshold, positive and negative
+   * - 1
+     - First comparator, one summing node with sink units and a replica node
+     - 89.30 / 89.30% FS at tt, 88.48% FS at ss_cold, 90.16% FS at ff_hot
+       (first whole sign-off run)
+   * - 2
+     - ith steered whole to the summing node of the sign of y by a latch,
+       summing nodes held at a replica of the NMOS diode voltage, self bias
+       on the follower drains
+     - 90.81 / 90.81% FS at tt, 91.12 / 93.38% FS at ff_hot (scratch
+       threshold sweeps of the tile); no operating point at ss_cold
+
+*Seen.* With attempt 2 the operating point of the whole tile at ss_cold
+needed source stepping and settled at y = 1.33 uA for x = 0.88 uA.
+
+*Cause.* Not found. The tile converges alone, the comparator converges
+alone with ideal copies (3.6 to 3.9 uA of supply current), and the tile
+converges with the comparator when its preamplifiers are taken out.
+Tighter tolerances (reltol 1e-4, abstol 1e-14) moved the failure to other
+sweep points.
+
+*Fix.* Attempt 2 was withdrawn and the first comparator restored.
