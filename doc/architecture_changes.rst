@@ -2,9 +2,10 @@
 Integrator tile: changes to the block plan
 ==========================================
 
-The first transistor-level design changed the block plan in the places
-listed below. Everything not listed is built as planned. The reasons are
-the faults D1 to D4 of the design review.
+The transistor-level design changed the block plan in the places listed
+below. Everything not listed is built as planned. The reasons are the
+faults D1 to D4 of the design review and, for the second core, the trial
+count, rate fall and loop phase findings E1 to E6.
 
 1. Cells and ports
 ==================
@@ -35,8 +36,17 @@ own rst pin. All other cells keep their ports.
        loads, with their gates on the buffer's tail-bias diode (about 0.1 V
        above vg).
    * - ``integrator_core``
-     - Each regulated input (ilp, iln, irp, irn, itl, itr) carries a 0.25 pF
-       MIM capacitor to vss as the dominant pole of its regulation loop.
+     - Each signal input (ilp, iln, irp, irn) carries a 0.25 pF MIM
+       capacitor to vss as the dominant pole of its regulation loop. The
+       tuning inputs itl and itr carry 0.1 pF, because their lag reaches the
+       output directly.
+   * - ``integrator_core``
+     - A 45 kohm ``res_high_po`` resistor (0.35/45) sits between each
+       capacitor node (capl, capr) and its MIM plates. In the log domain the
+       zero it makes advances the output by R C, about 0.22 us, for every
+       state. It cancels the start lag of the capacitor mirror after a reset
+       release and part of the loop's excess phase. The reset switches stay
+       on capl and capr.
    * - ``integrator_core``
      - vg is the gate-source voltage of a regular-threshold NMOS diode (W/L
        1) at I_B, which places the loop sources near 0.24 V at all three
@@ -45,10 +55,16 @@ own rst pin. All other cells keep their ports.
 2. Sizes
 ========
 
-The translinear devices use S1 = S4 = 25 (W/L 50/2), S3 = 6.25 (12.5/2) and
-S2 = 3.125 (18/5.76), which keeps k = S2 S4/(S1 S3) = 1/2 with less gate area
-on the capacitor node. M19 to M22 are 10/10 (100 um2), the regulators 1/4.
-The input mirrors are PMOS 8/8, the output mirrors PMOS 8/8 and NMOS 2/8.
+Every device of a translinear loop has L = 2 um. The sizes are
+S1 = 50 (W/L 100/2), S2 = 25 (50/2), S3 = 15.5 (31/2) and S4 = 25 (50/2).
+The gates, the capacitor mirror and the cascodes add about 1.8 pF to each
+5 pF capacitor (function bench with the capacitors halved), so
+k = S2 S4/(S1 S3) = 0.81 rather than 1/2 keeps tau at n phi_t C/I_TUNE with
+C = 5 pF. The cascodes M2C, M5C, M8C and M9C are 25/1, which keeps M2 to M9
+saturated up to 0.7 uA. The capacitor mirror M19 to M22 is PMOS 40/2.5
+(100 um2, weakly inverted over its whole range). The regulators stay 1/4.
+The input mirrors are PMOS 8/8. The output mirrors are PMOS 4/4 with a 2/4
+common-mode sense copy and NMOS 1/4, which keeps their lag at 0.1 uA short.
 
 3. Peripheral cells
 ===================
@@ -76,8 +92,9 @@ unity feedback, and the flag delay from a +-50% trial at word 704.
 5. Known open points
 ====================
 
-The core's open-loop rate falls by about 10% as |y| approaches 0.9 FS. The
-output noise is 2.4 nA against 2 nA. An output copy of the DAC needs about
+The output noise is 2.47 nA against 2 nA at tt and 27 C. The trial time
+over the ramp time constant spreads from 1.68 at ss_cold to 1.81 at
+ff_hot, and the loop's excess phase at 100 kHz is 14 to 15 deg. An output copy of the DAC needs about
 0.55 V between vdd and its tuning input. At ss_cold an output held at
 1.07 V gives 0.7% less than one at 0.37 V at 100 nA, and 2.4% less at
 150 nA (DAC settling bench at ss_cold), so the tuning inputs should stay
