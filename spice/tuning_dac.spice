@@ -279,22 +279,51 @@ XD4      vdd    b4     c4     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=
 * ============================================================================
 * Tuning mirror, 4 to 1
 * ============================================================================
-* The output copies are long low-threshold stacks near 0.5 V of overdrive,
-* which keeps their own channel noise low and leaves 0.6 V of headroom at
-* 1.62 V. The diode side is four copies, so the mirror pole is near 0.3 us.
-XPDA0    sum    sum    md0    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ stacked L = 32, gm/I near 3.5
-XPDB0    md0    sum    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPDA1    sum    sum    md1    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPDB1    md1    sum    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPDA2    sum    sum    md2    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPDB2    md2    sum    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPDA3    sum    sum    md3    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPDB3    md3    sum    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPLA     itl    sum    ml     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42    $ matched to one diode stack
-XPLB     ml     sum    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPRA     itr    sum    mr     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPRB     mr     sum    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPXA     itx    sum    mx     vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
-XPXB     mx     sum    vdd    vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   
+* A 0.42/16 pfet_01v8 needs 1.44 V of gate-source voltage at 200 nA and
+* ss_cold, which would leave the summing node at 0.18 V as a diode. The
+* follower XF closes the loop instead and holds sum about 0.55 V above pg, so
+* the steering switches and cascodes keep their headroom.
+
+* Input side
+XPI0     mi     pg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long and narrow, low gm/I for low channel noise
+XPC0     sum    pg     mi     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ self cascode, holds XPI near 0.35 V of VDS
+XPI1     mi     pg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPC1     sum    pg     mi     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPI2     mi     pg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPC2     sum    pg     mi     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPI3     mi     pg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPC3     sum    pg     mi     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* Output copies
+XPL      ml     pg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ matched to one input unit
+XPLC     itl    pg     ml     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ copies within 0.05% from 0.6 to 0.8 V
+XPR      mr     pg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPRC     itr    pg     mr     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPX      mx     pg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XPXC     itx    pg     mx     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.5  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+* Level-shift follower and its 200 nA sink
+XF       vdd    sum    pg     vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ low VGS keeps XPC saturated at ff_hot
+XCF0     pg     iref   xf0    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ reference unit, 25 nA
+XUF0     xf0    iref   vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCF1     pg     iref   xf1    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XUF1     xf1    iref   vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCF2     pg     iref   xf2    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XUF2     xf2    iref   vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCF3     pg     iref   xf3    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XUF3     xf3    iref   vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCF4     pg     iref   xf4    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XUF4     xf4    iref   vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCF5     pg     iref   xf5    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XUF5     xf5    iref   vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCF6     pg     iref   xf6    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XUF6     xf6    iref   vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58
+XCF7     pg     iref   xf7    vss  sky130_fd_pr__nfet_01v8     w=2    l=0.5  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XUF7     xf7    iref   vss    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=16   ad=0.145  as=0.145  pd=1.58   ps=1.58
+
+* Loop compensation
+* The pg node, seven long gates on the follower, is the second pole, so sum
+* carries the dominant pole.
+XCC      sum    vss    sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mult=1 $ 0.45 pF
 
 .ends tuning_dac
