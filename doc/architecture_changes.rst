@@ -58,9 +58,13 @@ DAC reference is 200 nA (four bias units). The DAC has 25 nA units for the
 upper five bits and a sub-reference of 32 units for the lower five. Every
 bit steers its current between the tuning mirror and the supply, so the
 unit nodes do not move when the word changes. The tuning mirror divides the
-DAC current by four, and its three outputs are stacked pfet_01v8_lvt
-devices (two of 0.42/16) near 0.5 V of overdrive, for low channel noise.
-The DAC full scale stays 200 nA at the outputs. The PMOS diode pins of
+DAC current by four. Each input unit and each of the three outputs is a
+pfet_01v8 0.42/16 under a 1/0.5 self cascode, and all gates sit on one line
+(pg). A 0.42/16 pfet_01v8 needs up to 1.44 V of gate-source voltage at
+ss_cold, so the mirror is not diode-connected. An nfet_01v8_lvt follower with
+a 200 nA sink drives pg from the summing node and holds that node about
+0.55 V above pg, and a 0.45 pF MIM capacitor on the summing node sets the
+dominant pole of that loop. The DAC full scale stays 200 nA at the outputs. The PMOS diode pins of
 the comparator sit near vdd - 1.1 V, not vdd - 0.75 V, because pfet_01v8
 needs about 1.0 to 1.2 V of gate-source voltage at these currents.
 
@@ -77,8 +81,8 @@ unity feedback, and the flag delay from a +-50% trial at word 704.
 ====================
 
 The core's open-loop rate falls by about 10% as |y| approaches 0.9 FS. The
-output noise is 2.4 nA against 2 nA. An output copy of the DAC needs about
-0.55 V between vdd and its tuning input. At ss_cold an output held at
-1.07 V gives 0.7% less than one at 0.37 V at 100 nA, and 2.4% less at
-150 nA (DAC settling bench at ss_cold), so the tuning inputs should stay
-below about 1.0 V there.
+output noise is 2.5 nA against 2 nA. An output copy of the DAC needs about
+0.5 V between vdd and its tuning input. At ss_cold and word 384 an output
+held at 1.1 V gives 0.21% less than one at 0.7 V, and at 0.6 V and 0.8 V it
+is within 0.05% (DC operating point of the bias and DAC cells), so the
+tuning inputs should stay below about 1.0 V there.

@@ -427,3 +427,142 @@ design review D4, and the common mode returns with a time constant of about
 3 us.
 
 *Fix.* Open.
+
+23. Summing node starved by a pfet_01v8 diode
+=============================================
+
+*Seen.* A diode-connected pfet_01v8 0.42/16 needs 1.43 V of gate-source
+voltage at 200 nA at ss_cold and 1.26 V at 117 nA at tt (single-device DC
+runs of the kit's models). As the diode of the tuning mirror it would hold
+the summing node at about 0.19 V at full scale and ss_cold, where the
+steered DAC current is 0.8% below its value at 0.9 V (DC sweep of the
+summing node of the bias and DAC cells at ss_cold, word 1023). A diode short
+enough to leave 0.4 V there (0.42/4, 1.18 V) has more channel noise than the
+old 1.6/16 copies.
+
+*Cause.* At the same size and current pfet_01v8 needs about 0.35 V more
+gate-source voltage than the low-threshold stacks of note 18, and the
+mirror's gate sat on the summing node.
+
+*Fix.* The mirror gate line pg is driven by an nfet_01v8_lvt follower (1/1,
+200 nA sink of eight bias-line units) whose gate is the summing node, which
+then sits 0.54 to 0.58 V above pg. At ss_cold and word 1023 the summing node
+is at 0.72 V with pg at 0.18 V, and the DAC current there is within 0.1% of
+its value at 0.9 V. A 0.45 pF MIM capacitor on the summing node keeps the
+follower loop stable.
+
+24. Input cascode starving the mirror
+=====================================
+
+*Seen.* With the output copies cascoded from a separate gate line, made by a
+0.42/16 pfet_01v8 diode at 25 nA, the follower loop settled with pg at 0 V
+and the summing node at 0.055 V at ss_cold and word 600 (DC operating point
+of the bias and DAC cells).
+
+*Cause.* The cascode gate line sat at vdd - 1.08 V while the 1/1 cascodes
+needed 1.01 V of gate-source voltage, so the mirror devices had 0.07 V of
+drain voltage and could not carry the DAC current.
+
+*Fix.* Every mirror device carries a 1/0.5 self cascode with its gate on pg.
+The mirror devices then hold 0.25 to 0.44 V of drain voltage at the three
+corners, and the three copies are within 0.09% of each other with itl at
+0.8 V, itr at 0.6 V and itx at 0.7 V (note 25).
+
+25. DAC range and copy match with the pfet_01v8 mirror
+======================================================
+
+The table gives the word-by-word DC check of the bias and DAC cells, words
+376 to 852 with 0 to 3 and 1020 to 1023, outputs held at itl 0.8 V, itr
+0.6 V and itx 0.7 V (scratch operating-point deck at each corner).
+
+.. list-table:: DAC range, steps and copy match.
+   :header-rows: 1
+
+   * - Corner
+     - Word 384 (nA)
+     - Word 845 (nA)
+     - Word 1023 (nA)
+     - Steps 384 to 845 (LSB)
+     - Copy mismatch
+   * - tt
+     - 75.41
+     - 165.83
+     - 200.72
+     - -0.57 to +0.02 (monotonic)
+     - 0.048%
+   * - ss_cold
+     - 75.15
+     - 165.14
+     - 199.84
+     - -0.38 to +0.01 (monotonic)
+     - 0.088%
+   * - ff_hot
+     - 75.61
+     - 166.38
+     - 201.46
+     - -0.89 to +0.03 (monotonic)
+     - 0.028%
+
+The low steps fall at the 32-code carries into the upper bits. The same
+check of the previous DAC at ff_hot gives -0.72 LSB at word 448 and
+-0.75 LSB at word 512, so the lower segment runs about 2.5% high at ff_hot
+with either mirror. Its cause is not analysed yet.
+
+The row ``dac_settling`` stays well inside 0.2% with the new mirror, and the
+tile's start-up is unchanged. The table gives both runs at each corner
+(``signoff sim signoff/cuetau.toml dac_settling --corner C -j 2`` and
+``signoff sim signoff/cuetau.toml startup --corner C -j 2``).
+
+.. list-table:: DAC settling and tile start-up with the pfet_01v8 mirror.
+   :header-rows: 1
+
+   * - Corner
+     - Trial error
+     - DAC settling
+     - Start-up
+   * - tt
+     - 0.0054%
+     - 0.70 us
+     - 3.44 us
+   * - ss_cold
+     - 0.0082%
+     - 1.30 us
+     - 0.25 us
+   * - ff_hot
+     - 0.0052%
+     - 1.04 us
+     - 7.55 us
+
+With the previous DAC and the present core the start-up bench gives 3.42 us
+at tt and 0.02 us at ss_cold, so the start-up times above come from the
+core. The supply power at tt is 34.8 uW (``signoff sim signoff/cuetau.toml
+power --corner tt -j 2``).
+
+26. Attempt 4 on the noise row
+==============================
+
+The low-threshold PMOS copies of attempt 3 were replaced by pfet_01v8. The
+DAC's share comes almost only from the channel noise of the output devices
+XPL and XPR, which is mostly thermal. Their gm/I is set by the overdrive
+that ss_cold allows, since pg must stay above the follower's sink at
+1.62 V and 0 C. A 0.42/16 device uses 1.44 V there. A longer device would
+leave no headroom at full scale, and L = 20 fails the model's parameter
+check in ngspice. The table gives the result (noise bench at tt,
+``signoff sim signoff/cuetau.toml noise --corner tt -j 2``).
+
+.. list-table:: The DAC share and the total output noise after attempt 4.
+   :header-rows: 1
+
+   * - Temperature
+     - DAC share
+     - Output noise
+   * - 27 C
+     - 0.545 nA (0.45 nA in attempt 3, 0.79 nA with the 1.6/16 copies)
+     - 2.49 nA
+   * - 85 C
+     - 0.577 nA
+     - 2.54 nA
+
+The row is still missed. The tuning devices (1.61 nA) and the output path
+(1.56 nA) dominate the total at 27 C, and the DAC share adds about 0.02 nA
+to the total against the low-threshold copies.
