@@ -46,7 +46,7 @@ XAS2     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29
 XAS3     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XAS4     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XAS5     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAB      ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=6    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched pair, 66 nA
+XAB      ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.8  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 68 nA, centers the threshold over the corners
 XAG      da     vb     ina    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
 XAL0C    da     ith    xal0y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
 XAL0     xal0y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
@@ -101,7 +101,7 @@ XBS2     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29
 XBS3     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XBS4     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XBS5     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBB      ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=6    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched pair, 66 nA
+XBB      ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.8  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 68 nA, centers the threshold over the corners
 XBG      db     vb     ipb    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
 XBL0C    db     ith    xbl0y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
 XBL0     xbl0y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
