@@ -560,6 +560,26 @@ def tian_loop_gain(frequency, v1, i1, v2, i2):
     return ratio / (1 - ratio)
 
 
+def follower_loop_gain(frequency, v_in, v_out):
+    # T = H/(1 - H) holds for a unity-gain follower whose output is its own
+    # feedback input; the load mirror's doublet is left out.
+    frequency, (v_in, v_out) = check_vectors(frequency, v_in, v_out)
+    if np.any(v_in == 0):
+        raise MeasurementError("follower input is zero")
+    closed = v_out / v_in
+    if np.any(closed == 1):
+        raise MeasurementError("follower response is exactly 1, loop gain is infinite")
+    gain = closed / (1 - closed)
+    if not gain[0].real > 0:
+        raise MeasurementError(f"follower loop gain {gain[0]:.3g} at {frequency[0]:g} Hz is not negative feedback")
+    return gain
+
+
+def buffer_margin(frequency, v_in, v_out):
+    unity, margin = crossover(frequency, follower_loop_gain(frequency, v_in, v_out))
+    return {"buffer_margin_deg": margin, "buffer_crossover_khz": unity * 1e-3}
+
+
 def stability(regulators, cmfb):
     if not regulators or not cmfb:
         raise MeasurementError("a regulator or common-mode loop gain is missing")

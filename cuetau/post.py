@@ -144,6 +144,19 @@ def stability_bench(folder):
     return figures
 
 
+BUFFER_TRACKING = 0.05   # V, reset level against the replica diode at the operating point
+
+
+def buffer_bench(folder):
+    wave = read_waveform(folder / "buffer.dat")
+    par = read_parameters(folder / "buffer.par", ("buffer_in_v", "buffer_out_v"))
+    if abs(par["buffer_out_v"] - par["buffer_in_v"]) > BUFFER_TRACKING:
+        raise MeasurementError(f"reset level {par['buffer_out_v']:.4g} V does not follow the buffer input "
+                               f"{par['buffer_in_v']:.4g} V")
+    v_in, v_out = ac_vectors(wave, ("v_in", "v_out"))
+    return measure.buffer_margin(wave.scale, v_in, v_out)
+
+
 COMPONENTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs",
               "thermal"}
 
@@ -191,6 +204,7 @@ BENCHES = {
     "trial":     trial_bench,
     "overload":  overload_bench,
     "stability": stability_bench,
+    "buffer":    buffer_bench,
     "noise":     noise_bench,
     "dac_settling": dac_settling_bench,
 }

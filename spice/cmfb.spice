@@ -1,11 +1,11 @@
 * ============================================================================
 * cmfb.spice                        steered common-mode feedback
 * ============================================================================
-* Each core + input receives I_R' - i_CM, so beta = 1 and the common-mode loop
-* crosses over near the differential loop. One sink of 2 i_CM is shared by a
-* split pair, so a + input near zero current can only lose what it carries
-* (its node stops near cs) and the rest of the sink moves to the other half.
-* In reset the gates stay biased and the drain currents are steered to dumps.
+* Each core + input receives (I_R - i_CM)/2, so the loop holds the output
+* common mode near I_B with beta = 1/2. One sink of i_CM is shared by a split
+* pair, so a + input near zero current can only lose what it carries (its node
+* stops near cs) and the rest of the sink moves to the other half. In reset the
+* gates stay biased and the drain currents are steered to dump nodes.
 
 .subckt cmfb vdd vss rst cms ir cfl cfr
 
@@ -13,7 +13,7 @@
 * Common-mode sense and shared sink
 * ----------------------------------------------------------------------------
 XMND cms cms vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ takes i_CM
-XMNT cs  cms vss vss sky130_fd_pr__nfet_01v8 w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 2 i_CM, wide so the ratio is exact
+XMNT cs  cms vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ i_CM, shared by both + inputs
 
 * ----------------------------------------------------------------------------
 * Split pair
@@ -29,38 +29,41 @@ XMCR kr  kb  mr  vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 p
 * ----------------------------------------------------------------------------
 * Split pair gate
 * ----------------------------------------------------------------------------
-* A stack replica at a quarter of the pair's current puts cs about 0.4 V up,
+* A stack replica puts cs about 0.42 V up,
 * 0.15 V above the loop sources and 0.25 V below the + inputs. A starved + input
 * then stops above its loop source, and the core cannot be discharged through
 * M1 and M2 into the sink.
 XMPB kb  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ I_R/4
-XMKB kb  kb  mb  vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ pair replica, same density
+XMKB kb  kb  mb  vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ pair replica, twice the pair's density
 XMMB mb  kb  kx  vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ pair replica
 XMXB kx  kx  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sets cs
 
 * ----------------------------------------------------------------------------
 * Reference injection
 * ----------------------------------------------------------------------------
-* The output mirrors' half-width sense copies deliver 0.59 to 0.68 of their
-* diode current, not 0.5, so the copies here are 1.25 I_R to centre the output
-* common mode near I_B.
 XMPD ir  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ takes I_R
-XMPL pl  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ 1.25 I_R into the left + input
-XMPR pr  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ right + input
+XMPL pl  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ half, into the left + input
+XMPR pr  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ half, right + input
 
 * ----------------------------------------------------------------------------
 * Reset steering
 * ----------------------------------------------------------------------------
-* The sinks dump into vdd through NMOS and the sources into vss through PMOS,
+* The paths to the + inputs are transmission gates, because a + input rises
+* above 1 V near full scale where an NMOS pass device alone pinches off. The
+* sinks dump into vdd through NMOS and the sources into vss through PMOS,
 * which holds both dump nodes within about 0.3 V of the + inputs.
 XMIP rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMIN rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSL cfl  rstb kl  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSR cfr  rstb kr  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQL cfl  rst  kl  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMQR cfr  rst  kr  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDL vdd  rst  kl  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDR vdd  rst  kr  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTL cfl  rstb pl  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMTR cfr  rstb pr  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUL cfl  rst  pl  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMUR cfr  rst  pr  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMEL pl   rstb vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMER pr   rstb vss vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends cmfb

@@ -277,6 +277,31 @@ def test_crossover_frequency():
     assert margin == pytest.approx(measure.phase_margin(*loop(10, 1e4)))
 
 
+def follower(gain, *poles):
+    frequency, loop_gain = loop(gain, *poles)
+    return frequency, np.full(frequency.shape, 0.3 + 0j), 0.3 * loop_gain / (1 + loop_gain)
+
+
+def test_follower_margin_from_closed_loop():
+    figures = measure.buffer_margin(*follower(1000, 1e3, 1e6))
+    assert figures["buffer_margin_deg"] == pytest.approx(51.90, abs=0.05)
+    assert figures["buffer_crossover_khz"] == pytest.approx(measure.crossover(*loop(1000, 1e3, 1e6))[0] * 1e-3,
+                                                            rel=1e-3)
+
+
+def test_follower_swapped_input_and_output():
+    frequency, v_in, v_out = follower(1000, 1e3, 1e6)
+    with pytest.raises(MeasurementError):
+        measure.buffer_margin(frequency, v_out, v_in)
+
+
+def test_follower_zero_input():
+    frequency, v_in, v_out = follower(1000, 1e3, 1e6)
+    v_in[5] = 0
+    with pytest.raises(MeasurementError, match="zero"):
+        measure.buffer_margin(frequency, v_in, v_out)
+
+
 def test_loop_record_names():
     figures = measure.loop_record("stability_reg1", *loop(10, 1e4))
     assert list(figures) == ["margin_stability_reg1_deg", "crossover_stability_reg1_khz"]
