@@ -427,3 +427,155 @@ design review D4, and the common mode returns with a time constant of about
 3 us.
 
 *Fix.* Open.
+
+23. Common-mode sink discharging a capacitor after overload
+===========================================================
+
+*Seen.* In the overload bench at tt with the previous common-mode feedback,
+the left + input fell from 0.71 V to 0.25 V once the +2 FS input returned
+to zero, and the output kept rising from 1.67 uA to 1.94 uA for another
+microsecond. With the sinks raised to 1:1 copies (beta = 1), the + input
+fell to 0.08 V and the core stayed locked with its common mode at 3.7 uA
+(scratch runs of the overload bench at tt).
+
+*Cause.* At that moment the left + input carries only the right output
+current, about 0.01 uA, plus I_R/2, against a sink of i_CM/2 near 0.5 uA.
+Its node falls below the loop source s12, M1 conducts backwards, and the sink
+draws its current from the capacitor through M2C, M2 and M1. The capacitor
+falls, yl and the common mode rise, and the sink grows with them (design
+review D4).
+
+*Fix.* One sink of i_CM feeds both + inputs through a split pair with a fixed
+gate. A starved + input takes its branch into triode near the pair's source
+(0.37 to 0.44 V, above s12), and the rest of the sink moves to the other
++ input, so the common-mode correction keeps its full size. In the same run
+the + inputs stayed above 0.43 V, the output turned back at once and the
+recovery at tt fell from 11.9 us to 9.24 us. At +-1 FS for 5 us the
+previous cell did not collapse (+ inputs above 0.598 V, common mode up to
+0.679 uA, 23% above I_B); the new cell gives 0.583 V, 0.645 uA and a
+recovery of 6.52 us against 6.50 us (scratch runs of the overload bench at
+tt with an overload of 1 uA).
+
+24. Split pair imbalance at 0.9 FS
+==================================
+
+*Seen.* A single 4/16 pair with its source at 0.55 V split the sink
+unequally by 37 to 45 nA at +-0.9 FS (operating point of the stability
+bench at tt), a differential injection of 4% FS.
+
+*Cause.* The two + inputs differ by about 0.09 V at 0.9 FS, and the pair had
+only 0.13 to 0.2 V across it.
+
+*Fix.* A low-threshold replica diode puts the pair's source near 0.42 V, and
+each branch is two stacked 8/16 devices. The split then differs by 0.4 nA
+at 0.9 FS at tt with the present cells and by 0.9 nA with the resized core
+and mirrors.
+
+25. Gain error at 0.9 FS with beta = 1
+======================================
+
+*Seen.* With a shared sink of 2 i_CM and sources of 1.25 I_R (beta = 1),
+the operating point for a 0.9 uA drive in unity feedback gave y = 1.24 uA,
+with a + input at 1.09 V. The common-mode loop gain and two regulator loop
+gains stayed below 1, so the stability bench gave no margin at tt and
+ss_cold (``signoff sim signoff/cuetau.toml stability --corner C -j 2``).
+Transmission gates in place of the NMOS pass devices gave 1.20 uA. The same
+topology at beta = 1/2 gives 0.896 uA, as the previous cell did.
+
+*Cause.* Not found. The split stays within 6 nA, so the error lies in the
+core's operating state at the higher + input currents.
+
+*Fix.* Beta stays 1/2. The transmission gates are kept, because a + input
+rises to 1.4 V while the tile recovers from overload.
+
+26. Attempts on the overload recovery row
+=========================================
+
+The row is met at tt and ff_hot and missed at ss_cold. The attempts are
+listed below with the recovery at tt, ss_cold and ff_hot.
+
+.. list-table:: Overload recovery of each attempt (us).
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - Previous cell, two 1:2 sinks, beta = 1/2 (note 22)
+     - 11.9
+     - 14.3
+     - 11.1
+   * - 1
+     - Separate 1:1 sinks with low-threshold cascodes, beta = 1
+     - locked
+     -
+     -
+   * - 2
+     - Shared sink and split pair, beta = 1
+     - 8.40
+     - 9.29
+     - 8.31
+   * - 3
+     - Shared sink and split pair, beta = 1/2
+     - 9.24
+     - 10.57
+     - 8.56
+
+Attempts 1 and 2 are scratch runs of the overload bench with those cells at
+each corner; attempt 2 was dropped for note 25. Attempt 3 is the present
+cell (``signoff sim signoff/cuetau.toml overload --corner C -j 2``). At
+ss_cold its output is within 1% FS after 8.8 us, and the common mode
+re-enters 0.4 to 0.7 uA after 10.56 us. With the resized core and mirrors,
+attempt 3 gives 7.15, 10.28 and 8.37 us (the previous cell 8.27 and
+10.81 us at tt and ss_cold); there the output itself needs more than 10 us
+at ss_cold. The common-mode loop now limits the row at ss_cold, and a higher
+beta waits on the cause of note 25.
+
+27. Common mode after the reset release
+=======================================
+
+The mirror gates now stay biased in reset, and the sink and source currents
+are steered to dump nodes (design review C4). The sinks dump into vdd
+through NMOS devices and the sources into vss through PMOS devices, so both
+dump nodes sit within about 0.3 V of the + inputs. The table gives the
+output common mode of a release in unity feedback with zero input (scratch
+run of the overload bench at tt with no overload, reset released at 5 us).
+
+.. list-table:: Output common mode after the reset release at tt (uA).
+   :header-rows: 1
+
+   * - Cell
+     - In reset
+     - First 2 us after release
+     - Settled, 25 to 30 us
+     - Worst deviation
+   * - Previous
+     - 0.520
+     - 0.519 to 0.555
+     - 0.587
+     - 11.6%
+   * - Present
+     - 0.520
+     - 0.519 to 0.537
+     - 0.543
+     - 4.4%
+
+What remains is the step from the replica's reset level to the loop's own
+setpoint. The single 8/16 sink copy is an exact 1:1 copy, where each of the
+two earlier 4/16 half copies gave 0.46 of the diode current, so the setpoint
+moved from 0.587 uA to 0.543 uA. With the resized core and mirrors it is
+0.474 uA. The trial bench at tt gives 0.518 and 0.513 uA at its two releases.
+The other corners were not run.
+
+28. Reset buffer margin
+=======================
+
+The buffer's feedback is inside the core, so the buffer bench takes its loop
+gain from the follower's closed-loop response, T = H/(1 - H), with reset
+held so that it drives both capacitors. This leaves out the load mirror's
+doublet. The margin is 95.7 deg at tt, 96.2 deg at ss_cold and 95.5 deg at
+ff_hot, with crossovers of 159, 161 and 146 kHz (``signoff sim
+signoff/cuetau.toml buffer --corner C -j 2``). No device of the buffer was
+changed.
