@@ -29,10 +29,9 @@ XMCR kr  kb  mr  vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 p
 * ----------------------------------------------------------------------------
 * Split pair gate
 * ----------------------------------------------------------------------------
-* A stack replica puts cs about 0.44 V up,
-* 0.2 V above the loop sources and 0.26 V below the + inputs. A starved + input
-* then stops above its loop source, and the core cannot be discharged through
-* M1 and M2 into the sink.
+* A stack replica puts cs about 0.44 V up, 0.2 V above the loop sources and
+* 0.26 V below the + inputs. A starved + input then stops above its loop
+* source, so the core cannot be discharged through M1 and M2 into the sink.
 XMPB kb  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ I_R/4
 XMKB kb  kb  mb  vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ pair replica, twice the pair's density
 XMMB mb  kb  kx  vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ pair replica
