@@ -5,7 +5,7 @@
 SHELL    := /bin/bash
 LOGIC    := build/logic
 IVERILOG := iverilog -g2012 -I tb
-BENCHES  := function ramp linearity noise overflow power stability startup trial loop overload dac_settling calibration model
+BENCHES  := function ramp linearity noise overflow power stability startup trial loop overload dac_settling buffer calibration model
 
 CONTROLLER := rtl/calibration_controller.sv
 MODEL      := model/integrator_model.sv
