@@ -12,7 +12,8 @@
 * ----------------------------------------------------------------------------
 * Common-mode sense and shared sink
 * ----------------------------------------------------------------------------
-XMND cms cms vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ takes i_CM
+XMND cms cms vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ two units take 2 i_CM from the full sense copies
+XMNE cms cms vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ second unit, so the sink is exactly half
 XMNT cs  cms vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ i_CM, shared by both + inputs
 
 * ----------------------------------------------------------------------------
@@ -40,9 +41,10 @@ XMXB kx  kx  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 * ----------------------------------------------------------------------------
 * Reference injection
 * ----------------------------------------------------------------------------
-XMPD ir  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ takes I_R
-XMPL pl  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ half, into the left + input
-XMPR pr  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ half, right + input
+XMPD ir  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ two units take I_R
+XMPE ir  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ a half-width copy gave about 0.58 I_R
+XMPL pl  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ one unit, I_R/2 into the left + input
+XMPR pr  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ one unit, right + input
 
 * ----------------------------------------------------------------------------
 * Reset steering

@@ -116,10 +116,12 @@ XMR14 s34r d4r vss  vss sky130_fd_pr__nfet_01v8     w=1  l=4 ad=0.29 as=0.29 pd=
 * ----------------------------------------------------------------------------
 * The replica diode alone passes only I_TUNE, which precharges the 10 pF of
 * the two capacitors from 0 V in about 45 us and left the cores dead after a
-* short power-up reset. The buffer slews them at 2 I_B/10 pF instead.
+* short power-up reset. The buffer slews them at 4 I_B/10 pF instead, which
+* also brings the reset level back within a trial's reset after a half that
+* overshot full scale.
 XMB3 nb   ib   vdd  vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ I_B for the buffer tail
 XMTD nb   nb   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ tail bias diode, W/L 1/8 lifts nb for the cascodes
-XMT  tail nb   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58          $ tail, 2 I_B
+XMT  tail nb   vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ tail, 4 I_B
 XMIA bx   itx  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ input pair, low threshold for 0.6 V input
 XMIB vrst vrst tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58       $ feedback side
 XMPA bx   bx   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58          $ mirror load diode

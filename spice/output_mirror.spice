@@ -15,7 +15,7 @@
 XMPD in  in  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ W/L 1, leaves M4 0.1 V at ss
 XMPC mid in  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ copy into the NMOS diode
 XMPS ovs in  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 1:1 sourcing copy for overflow
-XMPH cm  in  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ half width, 1:2 common-mode sense
+XMPH cm  in  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 1:1 common-mode sense, halved in the cmfb by unit devices
 
 * ----------------------------------------------------------------------------
 * NMOS side
