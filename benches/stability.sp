@@ -83,6 +83,12 @@ foreach yop 0 0.9e-6 -0.9e-6
   set point_name = $point_names[$point]
   let half = $yop/2
   let minus_half = -$yop/2
+
+  * Each point starts from the solution at y = 0. Stepped straight from
+  * +0.9 FS, the solver found a state with y = -1.02 uA at -0.9 FS.
+  alter Ixp dc = 0
+  alter Ixn dc = 0
+  op
   alter Ixp dc = half
   alter Ixn dc = minus_half
   op

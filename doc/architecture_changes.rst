@@ -20,14 +20,18 @@ own rst pin. All other cells keep their ports.
    * - Cell
      - Change
    * - ``cmfb``
-     - In reset both injection paths are off: the sense gate is cut from the
-       sinks and the sinks' gate is grounded, the reference gate is cut from
-       the sources and the sources' gate is tied to vdd. An inverter makes
-       the inverted reset inside the cell.
+     - One NMOS sink of i_CM is shared by both + inputs through a split pair
+       (stacked 8/16 devices on a replica-biased gate near 0.44 V), so a
+       starved + input stops above its loop source and the other half takes
+       the rest of the correction. In reset every gate stays biased and the
+       sink and source currents are steered to dump nodes through
+       transmission gates. The sense diode and the reference diode are each
+       two unit devices, so the full-size sense copies of the output mirrors
+       and the full-size reference copies give exactly half.
    * - ``integrator_core``
      - The reset switches connect the capacitors to vrst, the output of a
        unity-gain five-transistor buffer (low-threshold NMOS pair, PMOS
-       mirror load, tail 2 I_B) whose input is the replica diode node itx.
+       mirror load, tail 4 I_B) whose input is the replica diode node itx.
    * - ``integrator_core``
      - Two start-up followers (nfet_01v8, W/L 0.42/8) run from vdd to each
        capacitor, with their gates on that half's tuning input (itl, itr).
@@ -63,8 +67,11 @@ k = S2 S4/(S1 S3) = 0.81 rather than 1/2 keeps tau at n phi_t C/I_TUNE with
 C = 5 pF. The cascodes M2C, M5C, M8C and M9C are 25/1, which keeps M2 to M9
 saturated up to 0.7 uA. The capacitor mirror M19 to M22 is PMOS 40/2.5
 (100 um2, weakly inverted over its whole range). The regulators stay 1/4.
-The input mirrors are PMOS 8/8. The output mirrors are PMOS 4/4 with a 2/4
-common-mode sense copy and NMOS 1/4, which keeps their lag at 0.1 uA short.
+The input mirrors are PMOS 8/8. The output mirrors are PMOS 4/4, with a
+full 4/4 common-mode sense copy, and NMOS 2/8. The short PMOS side keeps its
+lag at 0.1 uA small, and the long NMOS side keeps the pin's drain voltage out
+of the overflow threshold. The comparator's fine threshold unit is 1/5.8
+(68 nA), which centers the thresholds over the corners.
 
 3. Peripheral cells
 ===================

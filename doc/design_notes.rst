@@ -828,3 +828,261 @@ doublet. The margin is 95.7 deg at tt, 96.2 deg at ss_cold and 95.5 deg at
 ff_hot, with crossovers of 159, 161 and 146 kHz (``signoff sim
 signoff/cuetau.toml buffer --corner C -j 2``). No device of the buffer was
 changed.
+
+37. Capacitor mirror: offset against lag
+========================================
+
+*Seen.* With the translinear devices at L = 2 um and the capacitor mirror
+M19 to M22 at 100 um2 in weak inversion (PMOS 40/2.5), the loop lagged an
+ideal integrator by 22 deg at 100 kHz, and the open-loop ramp fit gave a
+loss of 0.074 at tt (scratch runs of the loop-phase and ramp decks). With
+the mirror at 20/0.5 the lag fell to 8.6 deg, but the offset grew by about
+8 nA and the regulators lost their margin in the same scratch copy.
+
+*Cause.* The mirror carries i5 = k I_TUNE at y = 0, which the time constant
+fixes at about 60 nA. Its pole is therefore at C_d5 n phi_t/(k I_TUNE), and
+the ratio of its time constant to tau is 2 C_d5/C whatever the sizes. A
+weakly inverted pair of 100 um2, needed for its share of the offset, has
+about 0.48 pF on its gate node, which puts that pole near 0.5 MHz. After a
+reset release the mirror needs that time constant to follow the ramp, which
+the fit reads as loss.
+
+*Fix.* The mirror keeps 100 um2, and a series resistor on each capacitor
+gives the lead that the mirror costs (note 38).
+
+38. Lead resistors on the integration capacitors
+================================================
+
+*Seen.* Without a lead the ramp fit of the new core gave a loss of 0.040
+at tt, 0.054 at ss_cold and 0.043 at ff_hot, and a half reached its flag
+1.91 tau after release at tt (scratch ramp and trial runs of the core of
+commit 74efae5 with the resistors removed).
+
+*Cause.* The lag of the capacitor mirror and of the output mirror after
+release (note 37).
+
+*Fix.* A res_high_po resistor in series with each capacitor. In the log
+domain the output follows the capacitor node, which leads the plates by
+R i_C. Because i_C grows as the output falls, the lead is a constant time
+advance of R C for every state. The table gives the scratch runs that set
+R (ramp bench at each corner, trial bench at tt and ss_cold).
+
+.. list-table:: Loss and trial time over tau against the lead resistor.
+   :header-rows: 1
+
+   * - R (kohm)
+     - Loss tt
+     - Loss ss_cold
+     - Loss ff_hot
+     - Flag over tau, tt
+     - Flag over tau, ss_cold
+   * - 0
+     - 0.040
+     - 0.054
+     - 0.043
+     - 1.91
+     - 1.83
+   * - 30
+     - 0.011
+     - 0.016
+     - 0.018
+     - 1.84
+     - 1.75
+   * - 45
+     - 0.000
+     - 0.002
+     - 0.009
+     - 1.81
+     - 1.72
+   * - 60
+     - -0.009
+     - -0.000
+     - -0.006
+     - 1.76
+     - 1.69
+
+45 kohm was kept. The resistor's spread and the MIM's spread move R C by
+about 20% between the locked corners, which is part of the spread of the
+trial time in note 42.
+
+39. Cascodes starving M2 and M9 near full scale
+===============================================
+
+*Seen.* With the cascodes M2C to M9C shrunk to 8/2 the open-loop rate from
+0.8 to 0.9 FS was 18.6% below the rate from 0.2 to 0.3 FS at tt (trial
+bench on a scratch copy of the core). The product of the right half's
+capacitor current and output fell by half between 0.3 and 0.9 FS, so the
+translinear relation itself failed there.
+
+*Cause.* At 0.9 FS the low half's M9 carries about 0.7 uA. A cascode of
+W/L 4 then needs so much gate-source voltage that M9's drain falls below
+its weak-inversion saturation.
+
+*Fix.* Cascodes of 25/1. The rate ratio became +0.9% at tt and -2.0% at
+ss_cold (trial bench on the committed core). A self-cascode on M3, tried
+first against drain-induced barrier lowering, left the rate ratio at
+-18.6% and was dropped.
+
+40. Weakly inverted tuning regulators lock the core
+===================================================
+
+*Seen.* With M14 and M18 at 8/1 (and also with all six regulators so) the
+DC operating point at +0.9 FS came out in the locked state, with y at
+5.8 uA and the common mode at 4 uA, and the common-mode loop gain at
++-0.9 FS fell below 1 (stability and operating-point decks on scratch
+copies). With the input regulators weakly inverted as well, the + inputs
+sat near 0.45 V and the common-mode sinks left saturation.
+
+*Cause.* A weakly inverted M14 pulls s34 to ground with itl only 0.9 V
+high, so the start-up follower on the capacitor never conducts.
+
+*Fix.* The regulators stay at 1/4. Their saturation margin at +-0.9 FS is
+kept by the core's vg level, and the tuning inputs carry 0.1 pF.
+
+41. Output mirror size and the loss fit
+=======================================
+
+*Seen.* With the output mirror at PMOS 6/6 and NMOS 1.5/6 the ramp fit gave
+a loss of 0.016 at tt, 0.029 at ss_cold and 0.021 at ff_hot, against 0.000,
+0.002 and 0.009 with PMOS 4/4 and NMOS 1/4 (scratch ramp runs, same core).
+The larger mirror gave no less noise (2.48 nA against 2.47 nA).
+
+*Cause.* The mirror's pole at the low branch moves with the output current
+and so bends the ramp after release.
+
+*Fix.* PMOS 4/4. The NMOS side went back to 2/8 for the overflow
+threshold, which left the loss at -0.010, -0.000 and -0.002 (scratch ramp
+runs). The half-width common-mode sense copy of the smaller mirror gave
+0.58 to 0.68 of its diode's current, so the sense copy and the common-mode
+reference are now built from unit devices, which puts the output common
+mode at 0.547, 0.541 and 0.553 uA at tt, ss_cold and ff_hot (DC operating
+point of the tile in unity feedback, scratch decks).
+
+42. Trial time over tau across the corners
+==========================================
+
+*Seen.* On the committed core a +50% half at word 563 reaches its flag
+1.73 ramp time constants after release at tt, 1.68 at ss_cold and 1.81 at
+ff_hot (trial and ramp benches at each corner; ff_hot with the reset buffer
+tail of note 43). The local rate between 0.2 and 0.9 FS holds within
+2.2% at every corner.
+
+*Cause.* The lead of the resistors and the lags of the output mirror and
+the tuning loop scale differently from tau over the corners, so a fixed
+count offset can center the calibrated frequency at one corner only.
+
+*Fix.* Open. The spread is +-3.7% about its mean, inside the 5% of the
+calibrated frequency but not inside its 2% stretch.
+
+43. Reset buffer slewing after an overshoot
+===========================================
+
+*Seen.* At ff_hot the trial bench's +50% half ran to 1.14 FS before its
+reset, and the common mode at the -50% release was 0.35 uA (trial bench on
+a scratch copy of the committed core). During that reset the reset level
+rose to 0.91 V and fell at about 70 mV/us.
+
+*Cause.* The capacitor of the low half had risen to 1.29 V. Charge sharing
+through the reset switches lifted the reset level, and the buffer can sink
+only about its tail current of 2 I_B from 10 pF.
+
+*Fix.* A tail of 4 I_B. The common mode at the -50% release became
+0.53 uA at ff_hot (same bench).
+
+44. Attempt 5 on the noise row
+==============================
+
+The core of commit 74efae5, with the first steered DAC, gave 2.47 nA at
+27 C and 2.52 nA at 85 C (noise bench at tt). The tuning devices gave
+1.61 nA, the output path 1.56 nA (M4, M12 and the output mirrors), the
+capacitor group 0.67 nA, the lead resistors 0.41 nA and the DAC 0.46 nA.
+Attempt 4 (note 30) has the figures with the pfet_01v8 DAC mirror.
+
+*Attempt 5.* Larger capacitors on the tuning inputs filter the noise of
+M3, M11 and the DAC, which the tuning loop passes with gain I_B/I_TUNE
+below its bandwidth and with gain near 1 above it. The table gives scratch
+copies of the core with the lead resistor raised to keep the loss near
+zero at tt (noise, loop and ramp decks).
+
+.. list-table:: Tuning-input capacitance against noise, phase and loss.
+   :header-rows: 1
+
+   * - C on itl, itr (pF)
+     - R (kohm)
+     - Noise at tt (nA)
+     - Loss tt
+     - Loss ss_cold
+     - Loss ff_hot
+   * - 0.1
+     - 60
+     - 2.44
+     - 0.001
+     - 0.005
+     - 0.010
+   * - 0.5
+     - 90
+     - 2.17
+     - 0.022
+     - 0.062
+     - -0.008
+   * - 1.0
+     - 150
+     - 2.00
+     - -0.056
+     - -0.014
+     - -0.115
+   * - 1.0
+     - 200
+     - 2.01
+     - 0.009
+     - 0.058
+     - -0.053
+
+The filter brings the noise to 2.0 nA, but the tuning loop's pole is no
+longer fixed by the capacitor alone, and the loss then moves by 0.1 over
+the corners. None of these copies was kept.
+
+*Analysis.* The tuning devices carry I_TUNE = 110 nA and reach the output
+with gain I_B/I_TUNE = 5. The kit's weakly inverted nfet_01v8_lvt gives
+about 1.7 times 2qI, so both halves give 1.6 nA over the 0.9 MHz above the
+loop's crossover. I_B is fixed by the full scale and I_TUNE by the time
+constant and the 5 pF, so 1.6 nA is a floor for this core unless the
+output noise is filtered below 1 MHz. With 1.2 nA left for every other
+source, the row is not reachable without a filter whose pole is stable
+over the corners.
+
+45. Offset shares of the device groups
+======================================
+
+The offset of the committed core was split by device with a DC run of the
+tile in unity feedback that shifts each gate by 1 mV in turn, each
+sensitivity then weighted with the threshold sigma of the plan's AVT
+(5.46 mV um for nfet_01v8_lvt, 5.86 mV um for pfet_01v8, 5 mV um assumed
+for nfet_01v8). The threshold-only total is 14.9 nA. The 20-sample
+mismatch run of the ramp bench gives 1.52% FS (sigma) at tt (commit
+74efae5), against 2.25% before.
+
+.. list-table:: Offset shares of the committed core, threshold only.
+   :header-rows: 1
+
+   * - Group
+     - Sensitivity (nA/mV)
+     - Share (nA)
+   * - Input mirror diodes (8/8)
+     - 6.7
+     - 7.0
+   * - Input mirror copies (8/8)
+     - 3.4
+     - 4.9
+   * - M2, M5, M8, M9 (50/2)
+     - 7.5 to 7.8
+     - 8.4
+   * - M1, M6, M7, M10 (100/2)
+     - 7.6 to 7.9
+     - 6.0
+   * - M19 to M22 (40/2.5)
+     - 4.7 to 4.8
+     - 5.6
+   * - Common-mode injection
+     - 1.9 to 2.5
+     - 3.6
