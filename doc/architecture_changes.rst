@@ -21,9 +21,11 @@ own rst pin. All other cells keep their ports.
      - Change
    * - ``cmfb``
      - One NMOS sink of i_CM is shared by both + inputs through a split pair
-       (stacked 8/16 devices on a replica-biased gate near 0.44 V), so a
-       starved + input stops above its loop source and the other half takes
-       the rest of the correction. In reset every gate stays biased and the
+       of stacked 8/16 devices. A replica stack fed with I_R/4 biases the
+       pair's gate near 1.1 V, which holds the shared sink node at 0.32 to
+       0.44 V over the corners (DC operating point of the tile). A starved +
+       input then stops above its loop source and the other half takes the
+       rest of the correction. In reset every gate stays biased and the
        sink and source currents are steered to dump nodes through
        transmission gates. The sense diode and the reference diode are each
        two unit devices, so the full-size sense copies of the output mirrors
@@ -48,9 +50,10 @@ own rst pin. All other cells keep their ports.
      - A 45 kohm ``res_high_po`` resistor (0.35/45) sits between each
        capacitor node (capl, capr) and its MIM plates. In the log domain the
        zero it makes advances the output by R C, about 0.22 us, for every
-       state. It cancels the start lag of the capacitor mirror after a reset
-       release and part of the loop's excess phase. The reset switches stay
-       on capl and capr.
+       state in a slow ramp, and R C^2/(C + C_p), about 0.17 us, in small
+       signal with the 1.8 pF on the node side. It cancels the start lag of
+       the capacitor mirror after a reset release and part of the loop's
+       excess phase. The reset switches stay on capl and capr.
    * - ``integrator_core``
      - vg is the gate-source voltage of a regular-threshold NMOS diode (W/L
        1) at I_B, which places the loop sources near 0.24 V at all three
@@ -62,9 +65,11 @@ own rst pin. All other cells keep their ports.
 Every device of a translinear loop has L = 2 um. The sizes are
 S1 = 50 (W/L 100/2), S2 = 25 (50/2), S3 = 15.5 (31/2) and S4 = 25 (50/2).
 The gates, the capacitor mirror and the cascodes add about 1.8 pF to each
-5 pF capacitor (function bench with the capacitors halved), so
-k = S2 S4/(S1 S3) = 0.81 rather than 1/2 keeps tau at n phi_t C/I_TUNE with
-C = 5 pF. The cascodes M2C, M5C, M8C and M9C are 25/1, which keeps M2 to M9
+5 pF capacitor (function bench with the capacitors halved). The sizes give
+k = S2 S4/(S1 S3) = 0.81, and the slope of tau against the capacitance in
+the same runs puts the working k near 0.71, because the width and length
+effects of the different devices do not cancel. The tile's tau is then
+0.97 n phi_t C/I_TUNE with C = 5 pF (function bench at tt). The cascodes M2C, M5C, M8C and M9C are 25/1, which keeps M2 to M9
 saturated up to 0.7 uA. The capacitor mirror M19 to M22 is PMOS 40/2.5
 (100 um2, weakly inverted over its whole range). The regulators stay 1/4.
 The input mirrors are PMOS 8/8. The output mirrors are PMOS 4/4, with a
@@ -103,9 +108,12 @@ unity feedback, and the flag delay from a +-50% trial at word 704.
 5. Known open points
 ====================
 
-The output noise is 2.49 nA against 2 nA at tt and 27 C. The trial time
-over the ramp time constant spreads from 1.68 at ss_cold to 1.81 at
-ff_hot, and the loop's excess phase at 100 kHz is 14 to 15 deg. An output
+The output noise is 2.52 nA at 27 C and 2.60 nA at 85 C against 2 nA. The
+trial time over the ramp time constant is 1.75 at tt, 1.72 at ss_cold and
+1.80 at ff_hot, and the loop's excess phase at 100 kHz is 15 to 17 deg.
+The cascodes hold M2 to M9 at 0.06 to 0.08 V of drain voltage in the low
+half at 0.9 FS, under the 4.6 phi_t that weak-inversion saturation asks
+for. An output
 copy of the DAC needs about 0.5 V between vdd and its tuning input. At
 ss_cold and word 384 an output held at 1.1 V gives 0.21% less than one at
 0.7 V, and at 0.6 V and 0.8 V it is within 0.05% (DC operating point of the

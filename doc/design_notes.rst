@@ -368,9 +368,14 @@ on is 114.1 kHz at tt, 111.0 kHz at ss_cold and 117.9 kHz at ff_hot
 (calibration bench at each corner).
 
 *Cause.* The rate falls with the output as design review C3 predicts for
-the drain voltage of M2, and the start lag adds the lags of finding 16.
+the drain voltage of M2, and the start lag adds the lags of note 21.
 
-*Fix.* Open. The core and mirrors are being redesigned.
+*Fix.* The second core (notes 37 to 43). At word 563 the rate from 0.8 to
+0.9 FS is 3.8% above the rate from 0.2 to 0.3 FS at tt, 1.4% at ss_cold
+and 3.6% at ff_hot, and a +50% half reaches its flag 1.75, 1.72 and 1.80
+ramp time constants after release (trial and ramp benches at each corner,
+``signoff sim`` of the tile at commit e45cf1e). The rate row stays missed
+against 2%.
 
 21. Excess phase of the unity-feedback loop
 ===========================================
@@ -410,7 +415,32 @@ mirror M19 to M22 at W/L 2/2 instead of 10/10, it lags 6.2 deg and the loop
 followed by the tuning-loop capacitors (5.5 deg), the output mirror and the
 input mirror.
 
-*Fix.* Open. The core and mirrors are being redesigned.
+*Fix.* Three attempts are recorded, each measured with the loop bench at
+tt on scratch copies of the core unless said.
+
+.. list-table:: Attempts on the excess phase.
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Excess phase (deg)
+   * - 1
+     - Loop devices at L = 2 um, output mirror 4/4
+     - 17.8
+   * - 2
+     - As 1, capacitor mirror 20/0.5, weakly inverted regulators, no
+       capacitors on itl and itr
+     - 7.3 to 8.6, with regulator margins of 19 to 46 deg, the common-mode
+       loop lost at +-0.9 FS and about 8 nA more offset
+   * - 3
+     - The committed core (capacitor mirror 100 um2, lead resistors,
+       0.1 pF on itl and itr)
+     - 15.5 at tt, 15.2 at ss_cold, 16.5 at ff_hot (commit e45cf1e)
+
+In the committed core the input mirror lags 4.6 deg, the integration stage
+3.5 deg, the tuning loop 3.7 deg, the output device 0.6 deg and the output
+mirror 3.1 deg at tt. The input mirror and the capacitor mirror keep their
+area for the offset (note 45), so the row stays missed.
 
 22. Slow recovery from overload
 ===============================
@@ -848,7 +878,7 @@ reset release the mirror needs that time constant to follow the ramp, which
 the fit reads as loss.
 
 *Fix.* The mirror keeps 100 um2, and a series resistor on each capacitor
-gives the lead that the mirror costs (note 38).
+gives back the phase that the mirror costs (note 38).
 
 38. Lead resistors on the integration capacitors
 ================================================
@@ -863,11 +893,11 @@ release (note 37).
 
 *Fix.* A res_high_po resistor in series with each capacitor. In the log
 domain the output follows the capacitor node, which leads the plates by
-R i_C. Because i_C grows as the output falls, the lead is a constant time
+R i_C. Because i_C grows as the output falls, the phase lead is a constant time
 advance of R C for every state. The table gives the scratch runs that set
 R (ramp bench at each corner, trial bench at tt and ss_cold).
 
-.. list-table:: Loss and trial time over tau against the lead resistor.
+.. list-table:: Loss and trial time over tau against the series resistor.
    :header-rows: 1
 
    * - R (kohm)
@@ -962,17 +992,18 @@ point of the tile in unity feedback, scratch decks).
 ==========================================
 
 *Seen.* On the committed core a +50% half at word 563 reaches its flag
-1.73 ramp time constants after release at tt, 1.68 at ss_cold and 1.81 at
-ff_hot (trial and ramp benches at each corner; ff_hot with the reset buffer
-tail of note 43). The local rate between 0.2 and 0.9 FS holds within
-2.2% at every corner.
+1.75 ramp time constants after release at tt, 1.72 at ss_cold and 1.80 at
+ff_hot (trial and ramp benches at each corner, commit e45cf1e). Before the
+common-mode and buffer changes of notes 35, 41 and 43 the same runs gave
+1.73, 1.68 and 1.81.
 
-*Cause.* The lead of the resistors and the lags of the output mirror and
+*Cause.* The phase lead of the resistors and the lags of the output mirror and
 the tuning loop scale differently from tau over the corners, so a fixed
 count offset can center the calibrated frequency at one corner only.
 
-*Fix.* Open. The spread is +-3.7% about its mean, inside the 5% of the
-calibrated frequency but not inside its 2% stretch.
+*Fix.* Open. The spread is +-2.3% about its mean, inside the 5% of the
+calibrated frequency once the count offset D is centered, but not inside
+its 2% stretch.
 
 43. Reset buffer slewing after an overshoot
 ===========================================
@@ -995,13 +1026,13 @@ only about its tail current of 2 I_B from 10 pF.
 The core of commit 74efae5, with the first steered DAC, gave 2.47 nA at
 27 C and 2.52 nA at 85 C (noise bench at tt). The tuning devices gave
 1.61 nA, the output path 1.56 nA (M4, M12 and the output mirrors), the
-capacitor group 0.67 nA, the lead resistors 0.41 nA and the DAC 0.46 nA.
+capacitor group 0.67 nA, the series resistors 0.41 nA and the DAC 0.46 nA.
 Attempt 4 (note 30) has the figures with the pfet_01v8 DAC mirror.
 
 *Attempt 5.* Larger capacitors on the tuning inputs filter the noise of
 M3, M11 and the DAC, which the tuning loop passes with gain I_B/I_TUNE
 below its bandwidth and with gain near 1 above it. The table gives scratch
-copies of the core with the lead resistor raised to keep the loss near
+copies of the core with the series resistor raised to keep the loss near
 zero at tt (noise, loop and ramp decks).
 
 .. list-table:: Tuning-input capacitance against noise, phase and loss.
@@ -1086,3 +1117,31 @@ mismatch run of the ramp bench gives 1.52% FS (sigma) at tt (commit
    * - Common-mode injection
      - 1.9 to 2.5
      - 3.6
+
+46. Operating point of the stability bench at -0.9 FS
+======================================================
+
+*Seen.* At tt the stability bench found no crossover for the common-mode
+loop and the itl regulator at -0.9 FS, and printed y = -1.02 uA for a
+-0.9 uA drive (``signoff sim`` of the stability bench at commit e45cf1e's
+parent). The same point reached from y = 0 gave -0.900 uA.
+
+*Cause.* The bench stepped the drive straight from +0.9 FS to -0.9 FS, and
+the solver settled in another state of the unity-feedback loop.
+
+*Fix.* Each point starts from the solution at y = 0. The least regulator
+margin is then 55.3, 58.0 and 53.0 deg and the common-mode margin 82.2,
+85.6 and 79.3 deg at tt, ss_cold and ff_hot (scratch runs of the bench).
+
+47. Overflow sweeps slow under the simulator's compatibility mode
+==================================================================
+
+*Seen.* The overflow bench at ss_cold ran for 14.6 minutes under
+``signoff sim`` and 25 s as a plain deck with the same cells.
+
+*Cause.* The sign-off run sets ngspice's HSPICE compatibility mode, under
+which most DC points of the sweep at ss_cold need gmin stepping. Neither
+raising the iteration limit nor a shunt conductance helped, and the
+narrower sweep of note 13 is as slow on these cells.
+
+*Fix.* Open. The bench keeps its coarse and fine sweeps.

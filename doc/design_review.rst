@@ -7,8 +7,10 @@ specification and the plan, and who worked concrete failing cases through
 it. The first table lists those findings (R1 to R11) as the plan was then
 fixed. The second table lists the cases of a second review of the plan
 (S1 to S3). The third lists faults that the first design runs showed (D1 to
-D4), with the architecture changes they caused. Each row names the test or
-run that covers it.
+D6), with the architecture changes they caused, and the fourth the review
+of those changes (C1 to C7). The fifth lists the faults of the second
+design runs (E1 to E9) and the sixth the review of the plan as changed for
+them (F1 to F10). Each row names the test or run that covers it.
 
 1. First review of the plan
 ===========================
@@ -183,31 +185,35 @@ run that covers it.
        2qI (single-device .noise run, 110 nA), so the tuning devices alone
        reach 1.7 nA of the 2 nA budget.
      - serious
-     - Output mirrors moved toward strong inversion. Further steps are open.
+     - Output mirrors moved toward strong inversion, DAC copies on a
+       low-noise mirror. The row stays missed at 2.52 nA with five recorded
+       attempts (design notes 10, 18, 30, 44).
      - noise row at 27 C and 85 C.
    * - D4
      - At full-scale input a + input carries only 0.05 uA from its input
        mirror plus I_R/2, so a common mode about 18% above I_B lets the
        common-mode sink collapse it.
      - serious
-     - Open. The start-up followers recover the core from the locked state.
-     - startup; no bench yet drives the common mode that far in operation.
+     - One common-mode sink shared by both + inputs through a split pair,
+       so a starved + input stops above its loop source (design note 31).
+     - overload_recovery at every corner; a +-FS run with the common mode
+       23% above I_B at tt (design note 32).
    * - D5
      - The DAC output settles to 0.2% in 8.4 us at tt and 12 us at ff_hot
        after the word steps from 511 to 512 (DAC settling runs of the cell),
        but a trial changes the word and releases the reset 2 us later. Every
        trial of a search would then run on an unsettled I_TUNE.
      - serious
-     - Open. The DAC output mirror must settle within the reset, or the
-       controller must hold the new word longer before a trial.
-     - no bench yet; the model bench's trial keeps the word of power-up.
+     - Every DAC bit steers its current, so no unit node moves with the
+       word (design notes 14, 29).
+     - dac_settling at every corner (project row, at most 0.2%).
    * - D6
      - The DAC reference of 50 nA charges about 2.3 pF of unit gates, so
        I_TUNE appears about 24 us after the supply ramp starts, and a reset
        released 15 us after the ramp leaves the capacitors low.
      - serious
-     - Open. The start-up followers recover the core, which then settles
-       in about 39 us instead of 20 us.
+     - A 200 nA DAC reference and a stronger bias level shift, which also
+       removed the lock at ss_cold (design notes 16, 17).
      - startup at every corner.
 
 4. Review of the changed plan
@@ -235,45 +241,48 @@ that is not fixed yet stands in the list of open items.
        does not cover, so a search on silicon returns a frequency 7% to 8%
        high, and the lag at word 512 differs from the one fitted at word 704.
      - blocking
-     - Open. Drop the capacitors on itl and itr and use weakly inverted
-       regulators there, then add the remaining lag to D.
-     - model_agreement at every corner; a trial check of t_flag - 1.8 tau
-       at the calibrated word is not built yet.
+     - 0.1 pF on itl and itr and a lead resistor on each capacitor.
+       Weakly inverted regulators locked the core (design note 40). A half
+       now takes 1.72 to 1.80 ramp time constants.
+     - trial bench and ugf_self at every corner; model_agreement.
    * - C2
      - M2 and M5 at L = 5.76 um carry 1.5 to 1.8 times the current per
        square of the 50/2 devices at equal bias, so k is 0.76 to 0.91 across
        the corners instead of 0.5, the calibrated I_TUNE falls and the
        tuning-device noise rises.
      - serious
-     - Open. Every device of a translinear loop at one channel length.
+     - Every device of a translinear loop at L = 2 um.
      - time_constant_typical at tt; the function bench's tau ratio at the
-       other corners (0.82 at ff_hot and 1.15 at ss_cold in its runs).
+       other corners.
    * - C3
      - The cascode gates are fixed about 0.1 V above vg while the capacitor
        rises 40 to 80 mV above vg in the low half near full scale, so M2
        falls to 47 to 59 mV of VDS and the open-loop rate at 0.9 FS drops by
        up to 8% at ff_hot, against 0.5% in the calibration budget.
      - serious
-     - Open. Cascodes at least five times wider than M2, with the
-       capacitor-side PMOS mirror kept in weak inversion.
-     - model_agreement; the operating-point table lists VDS - VDSAT of M2.
+     - Cascodes of W/L 25 and a weakly inverted capacitor mirror. M2 to M9
+       still sit at 0.06 to 0.08 V in the low half at 0.9 FS. A cascode
+       bias 0.1 V higher raised that to 0.13 V but bent the trial rate by
+       22 to 40% (finding F3), so it stays open.
+     - trial_rate_ratio; model_agreement.
    * - C4
      - The reset gating ties the mirror gates to the rails, so after release
        the source gate must be pulled back by I_R, about 1.4 us, while each
        + input sees up to 0.275 uA of net sink. The common mode drops by
        about 60 nA for the rest of the trial.
      - serious
-     - Open. Keep the mirror gates biased and steer the drain currents to
-       a dump node in reset, or leave the feedback on with the reset buffer
-       holding the reset level.
-     - the model bench prints the common mode at release.
+     - Gates stay biased in reset and the currents go to dump nodes. Over
+       the first 2 us after release the common mode stays within 4.4% of
+       its settled value at tt (design note 35).
+     - the trial bench, which fails unless the common mode at each release
+       lies within 0.4 to 0.7 uA.
    * - C5
      - The DAC's 1.45 to 2.2 us settling time constant shifts the summed
        count of a trial that starts on a word step, so a die whose best word
        is 372 keeps bit 7 and returns 384 or more.
      - serious
-     - Open (as D5).
-     - not built yet.
+     - Fixed with D5.
+     - dac_settling at every corner.
    * - C6
      - I_TUNE is zero for about 24 us after the supply ramp, and the
        controller may start a search before that, which times out or returns
@@ -287,12 +296,192 @@ that is not fixed yet stands in the list of open items.
        two model words 448 and 704 have the lower five bits at zero, so the
        sub-reference half of the DAC is not characterised for the model.
      - minor
-     - Open. A buffer margin row, and model words that bracket the
-       calibrated word with nonzero lower bits.
-     - not built yet.
+     - A buffer margin row (design note 36). The model words are open.
+     - buffer_margin at every corner (project row); model words not built
+       yet.
 
 The reviewer found no fault in the cmfb port change, the reset buffer's
 range and offset, the start-up followers (1.6 pA of leakage at ff_hot in
 operation), the capacitors on the four signal inputs, the vg diode, the
 mirror sizes, the comparator pin levels, D = 5 or the bias and DAC unit
 split. Finding C4 concerns the gating method, not the port.
+
+5. Faults found by the second design runs
+=========================================
+
+The first whole tile on transistors was run through the trial, loop-phase,
+overload and crossed-corner runs. The faults below changed the core, the
+mirrors, the DAC and the common-mode feedback (the plan changes document).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A +50% half reached its flag 2.07 ramp time constants after release
+       at tt, so the controller would count 656 against 573 and settle near
+       114 kHz (design note 20).
+     - blocking
+     - One channel length in the loops, cascodes of W/L 25, a short output
+       mirror and lead resistors. A half now takes 1.75, 1.72 and 1.80 ramp
+       time constants at tt, ss_cold and ff_hot (notes 38, 39, 42).
+     - ugf_self and the trial bench at every corner.
+   * - E2
+     - The open-loop rate fell 15% from 0.2 to 0.9 FS at every corner, and
+       with small cascodes 19%, because M9 left saturation at 0.7 uA.
+     - serious
+     - Cascodes of W/L 25 (note 39). The rate ratio is now 3.8, 1.4 and
+       3.6% at tt, ss_cold and ff_hot against 2%.
+     - trial_rate_ratio (pending).
+   * - E3
+     - The tuning regulators M14 and M18 kept 18 mV of saturation margin at
+       +0.9 FS at tt, and weakly inverted ones locked the core in its DC
+       operating point at +0.9 FS (note 40).
+     - serious
+     - Regulators kept at 1/4. The stability bench starts each operating
+       point from y = 0, because a step straight from +0.9 FS found a state
+       with y = -1.02 uA at -0.9 FS.
+     - stability at y = 0 and +-0.9 FS at every corner.
+   * - E4
+     - At ss_cold the bias pin rose to 2.5 V during the supply ramp and the
+       core locked after release with its common mode at 2.56 uA.
+     - blocking
+     - Stronger level shift in the bias cell (note 16).
+     - startup at every corner.
+   * - E5
+     - The loop lagged an ideal integrator by 29.8 deg at 100 kHz. The
+       capacitor mirror, whose time constant is 2 C_d5/C of tau whatever its
+       size, needs 100 um2 for the offset (note 37).
+     - serious
+     - Lead resistors, 0.1 pF on the tuning inputs, short output mirror.
+       Now 15.5 deg at tt and 16.5 deg at ff_hot, three attempts recorded
+       (note 21).
+     - excess_phase (pending).
+   * - E6
+     - The DAC's first low-noise mirror used pfet_01v8_lvt, which is not a
+       device of the specification.
+     - serious
+     - pfet_01v8 copies with a level-shift follower (notes 27 to 29).
+     - tests/test_netlist.py fails on any other device or a MOSFET
+       without junction areas.
+   * - E7
+     - After a half that overshot to 1.14 FS the reset level rose to 0.91 V
+       and the buffer slewed it back at 70 mV/us, so the next half started
+       with its common mode at 0.35 uA at ff_hot (note 43).
+     - serious
+     - Reset buffer tail of 4 I_B.
+     - trial bench at every corner (common mode at each release).
+   * - E8
+     - The half-width common-mode sense copy gave 0.58 to 0.68 of its
+       diode's current, and the output common mode sat at 0.47 to 0.64 uA
+       depending on the pairing.
+     - serious
+     - Sense copies and reference halves built from unit devices. The
+       common mode is 0.54 to 0.55 uA at every corner (note 41).
+     - the trial bench's common mode at release; stability at +-0.9 FS.
+   * - E9
+     - The overflow threshold's sigma is 7.2% FS a sign over 16 of 20
+       samples, and the sense copies alone give 1.9% (note 23).
+     - serious
+     - Open. It needs sense copies of about 80 times the area, or another
+       way to sense.
+     - overflow_mismatch_positive and _negative (pending).
+
+6. Review of the second changed plan
+====================================
+
+The plan changes document, after the changes of section 5, was given with
+the specification and the original plan to a reviewer who had no part in
+the design. It worked the cases below from single-device runs of the kit's
+models and a behavioural model of the two halves with the series resistor and capacitor,
+and read no netlist of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - With a trial time of 1.68 tau at ss_cold and 1.81 at ff_hot the
+       search returns 93.3 kHz at ss_cold. R C is an absolute time that the
+       calibration does not scale, and R and the MIM both rise at the slow
+       corner.
+     - blocking
+     - Open. The committed tile gives 1.72 to 1.80 (E1), inside 5% with D
+       centered. The reviewer proposes a linear feed-forward of a copy of
+       the input into the output, whose lead scales with tau.
+     - ugf_self at every corner and at the crossed passive corners.
+   * - F2
+     - Read from the plan text, the split pair's gate sat near 0.44 V, which
+       leaves the shared sink below ground.
+     - blocking
+     - The text was wrong. The gate is near 1.1 V and the shared node at
+       0.32 to 0.44 V (DC operating point of the tile at each corner); the
+       text is corrected.
+     - stability_cmfb; overload_recovery.
+   * - F3
+     - The cascode gate at vg + 0.1 V leaves M2 to M9 at 40 to 67 mV of
+       drain voltage at 0.3 to 0.7 uA, under the 4.6 phi_t of weak-inversion
+       saturation.
+     - blocking
+     - Open. The tile's own operating points give 0.06 to 0.08 V in the low
+       half at 0.9 FS and 0.11 to 0.14 V at y = 0. A gate 0.1 V higher
+       cleared it but moved the trial rate ratio to +22 to +40%.
+     - trial_rate_ratio; model_agreement.
+   * - F4
+     - The phase lead is not a pure advance at large signal. The behavioural
+       model gives a rate ratio of 1.05 to 1.16 from 0.2 to 0.9 FS.
+     - serious
+     - Open, as F1. The transistor trial gives 1.4 to 3.8%.
+     - trial_rate_ratio.
+   * - F5
+     - The DAC's follower line pg sits at 0.16 to 0.18 V at full scale at
+       1.62 V, 0 C (ss and sf), too low for a cascoded sink.
+     - serious
+     - Open. A single wide sink in weak inversion is proposed.
+     - dac_settling and startup at the crossed corners.
+   * - F6
+     - The threshold sigma from the PMOS 4/4 sense copies alone is 2.2% FS,
+       3 sigma of 5.1% on the calibrated frequency.
+     - serious
+     - Open (E9).
+     - overflow mismatch rows.
+   * - F7
+     - With the reset switches on the node side of R the reset residual
+       reaches 0.21% of the summed count at high R and C, 85 C.
+     - minor
+     - Open. Switches on the MIM plates or a longer reset.
+     - trial bench at the crossed passive corners.
+   * - F8
+     - The series resistors add 0.37 nA of noise, which the budget lacks.
+     - minor
+     - Added to the noise record (note 44).
+     - noise row.
+   * - F9
+     - k = 0.81 and 1.8 pF do not give tau = n phi_t C/I_TUNE.
+     - minor
+     - The text now gives the working k of about 0.71 from the same runs.
+     - time_constant_typical.
+   * - F10
+     - The 8/8 input mirror lags 4.4 to 5 deg at 100 kHz at 0.55 uA and
+       15 deg at 0.1 uA, and is not budgeted.
+     - minor
+     - Kept for the offset (a 4/4 mirror gives about 21 nA). Budgeted in
+       the loop-phase record (note 21).
+     - excess_phase.
+
+The reviewer found no fault in the small-signal advance of the phase lead, the model's
+flag delay over the word range, the offset budget (14.7 nA recomputed),
+the power (about 43 uW by its count, 37.7 uW simulated), the reset buffer,
+the tile-to-tile and core-output headroom (10 mV of margin at sf, 1.62 V,
+0 C), the loop sources, the start-up followers, the DAC mirror's loop and
+the controller's count and time-out.

@@ -47,7 +47,7 @@ XMPL pl  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps
 XMPR pr  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58      $ one unit, right + input
 
 * ----------------------------------------------------------------------------
-* Reset steering
+* Reset dump switches
 * ----------------------------------------------------------------------------
 * The paths to the + inputs are transmission gates, because a + input rises
 * above 1 V near full scale where an NMOS pass device alone pinches off. The

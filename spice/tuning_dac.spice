@@ -282,7 +282,7 @@ XD4      vdd    b4     c4     vss  sky130_fd_pr__nfet_01v8     w=0.42 l=1    ad=
 * A 0.42/16 pfet_01v8 needs 1.44 V of gate-source voltage at 200 nA and
 * ss_cold, which would leave the summing node at 0.18 V as a diode. The
 * follower XF closes the loop instead and holds sum about 0.55 V above pg, so
-* the steering switches and cascodes keep their headroom.
+* the current switches and cascodes keep their headroom.
 
 * Input side
 XPI0     mi     pg     vdd    vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=16   ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ long and narrow, low gm/I for low channel noise

@@ -123,6 +123,12 @@ in `doc/operating_points.rst`.
 
 The open items are listed in `signoff/pending`, each with its figure and
 reason; continuous integration prints the list. The main ones are the
-layouts, the planted faults, the controller's flow, the output noise, the
-loss of the open-loop ramp, the start-up time and the agreement of the model
-with the transistors near full scale.
+layouts and the extracted tile, the planted faults, the controller's
+sign-off benches and flow, the output noise (the tuning devices alone give
+about 1.7 nA), the overflow threshold's mismatch, the agreement of the model
+with the transistors, the spread of a trial's time over the ramp time
+constant across the corners, the open-loop rate near full scale and the
+loop's excess phase. The design review (`doc/design_review.rst`) lists every
+finding with the test or run that covers it, and the design notes
+(`doc/design_notes.rst`) record each failure and each attempt on a missed
+row.
