@@ -1145,3 +1145,115 @@ raising the iteration limit nor a shunt conductance helped, and the
 narrower sweep of note 13 is as slow on these cells.
 
 *Fix.* Open. The bench keeps its coarse and fine sweeps.
+
+48. Crossed corners
+===================
+
+Each block's shortest bench was run once, outside the sign-off run, at the
+crossings that the specification's ranges allow, with the cells of commit
+3d76469 and word 563 (plain ngspice decks with the kit's corner files, not
+under ``signoff sim``). The table gives the figures. The word that would
+calibrate each case is about 563 times 100 kHz over the unity-gain
+frequency at word 563, which stays between 553 and 658, inside the DAC's
+range of 384 to 845.
+
+.. list-table:: Crossed corners at word 563.
+   :header-rows: 1
+
+   * - Corner
+     - tau ratio
+     - Loss
+     - UGF (kHz)
+     - Threshold (% FS)
+     - Start-up (us)
+     - DAC error (%)
+     - Margins (deg)
+   * - ss, 1.98 V, 0 C
+     - 0.973
+     - -0.015
+     - 98.7
+     - 90.25
+     - 0.17
+     - 0.004
+     - 55.8, 80.8
+   * - ff, 1.62 V, 85 C
+     - 0.926
+     - 0.010
+     - 85.7
+     - 89.86
+     - 3.30
+     - 0.012
+     - 55.1, 82.9
+   * - sf, 1.8 V, 27 C
+     - 0.964
+     - -0.010
+     - 93.3
+     - 89.92
+     - 1.01
+     - 0.013
+     - 55.4, 82.4
+   * - fs, 1.8 V, 27 C
+     - 0.979
+     - -0.007
+     - 92.4
+     - 89.97
+     - 0.85
+     - 0.003
+     - none at -0.9 FS
+   * - tt, res and cap high
+     - 1.059
+     - -0.003
+     - 85.5
+     - 89.94
+     - 1.14
+     - 0.006
+     - 57.7, 83.3
+   * - tt, res and cap low
+     - 0.889
+     - -0.006
+     - 101.9
+     - 89.94
+     - 0.71
+     - 0.005
+     - 52.9, 80.9
+   * - ss, 1.62 V, 0 C, res and cap low
+     - 1.034
+     - 0.005
+     - 94.2
+     - 89.16
+     - 3.54
+     - 0.007
+     - 53.2, 83.5
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 0.904
+     - 0.004
+     - 87.7
+     - 90.83
+     - 0.20
+     - 0.006
+     - 57.9, 81.9
+
+The margins are the least regulator margin and the common-mode margin of
+the stability bench. At fs the operating point at -0.9 FS settled with
+y = -1.004 uA and a common mode of 0.507 uA, even when reached from y = 0,
+so the bench found no crossover there. The same bench at the locked
+corners and at the other crossings found y within 0.2% of the drive. The
+overflow bench under ``signoff sim`` at tt found the same kind of state at
+one point of its coarse sweep (note 49).
+
+49. Second DC state in the overflow sweeps
+==========================================
+
+*Seen.* Under ``signoff sim`` at tt the negative threshold came out at
+84.74% FS while the positive one was 89.94% FS. One point of the coarse
+sweep, at a drive of -0.744 uA, settled with y = -0.894 uA and the flag
+high, and the fine sweep was then placed around that point. The same deck
+as a plain ngspice run gives 89.93% FS for both signs, and ``signoff sim``
+gives 89.15% FS at ss_cold and 90.84% FS at ff_hot.
+
+*Cause.* The tile in unity feedback has a second DC state near -0.9 FS, in
+which y runs past the drive (note 48 at fs). The sweep's solver reaches it
+from some starting points under the sign-off run's compatibility mode.
+
+*Fix.* Open. The overflow rows stay listed until the bench cannot land in
+that state, for example with a slow transient ramp or a DC state check.
