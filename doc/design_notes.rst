@@ -1129,9 +1129,14 @@ parent). The same point reached from y = 0 gave -0.900 uA.
 *Cause.* The bench stepped the drive straight from +0.9 FS to -0.9 FS, and
 the solver settled in another state of the unity-feedback loop.
 
-*Fix.* Each point starts from the solution at y = 0. The least regulator
-margin is then 55.3, 58.0 and 53.0 deg and the common-mode margin 82.2,
-85.6 and 79.3 deg at tt, ss_cold and ff_hot (scratch runs of the bench).
+*Fix.* Each point starts from the solution at y = 0. As plain decks the
+least regulator margin is then 55.3, 58.0 and 53.0 deg and the common-mode
+margin 82.2, 85.6 and 79.3 deg at tt, ss_cold and ff_hot. Under the
+sign-off run's compatibility mode the point at -0.9 FS at tt still settles
+at y = -1.02 uA, also when it is reached in steps of 0.15 FS (``.ci/run``
+on a clean clone of commit 6ceda5d, and ``signoff sim`` of the stepped
+bench), so the stability rows are not measured at tt. The second DC state
+is open (notes 48, 49).
 
 47. Overflow sweeps slow under the simulator's compatibility mode
 ==================================================================

@@ -30,43 +30,52 @@ bias, on a 1.8 V supply (1.62 to 1.98 V) from 0 to 85 C.
 
 ## 1. Results
 
-The table gives the rows of the specification as the last whole sign-off run
-measured them, on the schematic (no cell is drawn yet), at the three locked
-corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff,
-1.98 V, 85 C). Rows with mismatch ran 20 fixed-seed samples at tt. A row
-marked "missed" stands in `signoff/pending` with its figure and reason.
+The table gives the rows as measured on the schematic (no cell is drawn
+yet) at the three locked corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
+0 C) and ff_hot (ff, 1.98 V, 85 C). Rows with mismatch ran 20 fixed-seed
+samples at tt. A row marked "missed" stands in `signoff/pending` with its
+figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.94 (word 597) | 96.07 (word 662) | 103.36 (word 602) | met |
-| Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.005 | 0.004 | 0.011 | met |
-| Loss g, open-loop ramp | -0.02 to 0.02 | 0.020 | 0.002 | 0.041 | missed |
-| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.010 to 0.037 | | | missed |
-| Input offset sigma, 20 samples (% FS) | 2 | 2.25 | | | missed |
-| Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.49 (27 C), 2.45 (85 C) | | | missed |
-| Overflow threshold, both signs (% FS) | 89 to 91 | 89.30 | 88.48 | 90.16 | missed |
-| Overflow threshold sigma, 20 samples (% FS, project row) | 0.3 | not measured, 19 of 20 thresholds outside the sweep | | | missed |
-| Supply power (uW) | 50 | 33.0 | | | met |
-| Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 0.969 | | | met |
-| Final error of a 50% step in unity feedback (% FS) | 2 | 0.23 | 0.14 | 0.34 | met |
-| Least regulator phase margin (deg) | 45 | 61.5 | 64.3 | 58.2 | met |
-| Common-mode feedback phase margin (deg) | 45 | 82.5 | 81.7 | 83.4 | met |
-| Settling after power-up and reset release (us) | 20 | 38.9 | locked | 31.1 | missed |
-| Model against transistors, time to overflow (%) | 1 | 11.3 | 10.7 | 11.5 | missed |
+| Unity-gain frequency after calibration (kHz) | 95 to 105 | 97.75 (word 598) | 99.91 (word 741) | 99.91 (word 540) | met |
+| Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.004 | 0.002 | 0.006 | met |
+| Loss g, open-loop ramp | -0.02 to 0.02 | -0.008 | 0.008 | -0.010 | met |
+| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.018 to 0.020 | | | met |
+| Input offset sigma, 20 samples (% FS) | 2 | 1.53 | | | met |
+| Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.52 (27 C), 2.60 (85 C) | | | missed |
+| Overflow threshold, positive (% FS) | 89 to 91 | 89.94 | 89.16 | 90.84 | met |
+| Overflow threshold, negative (% FS) | 89 to 91 | 84.74 | 89.16 | 90.84 | missed |
+| Supply power (uW) | 50 | 37.7 | | | met |
+| Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 0.972 | | | met |
+| Final error of a 50% step in unity feedback (% FS) | 2 | 0.013 | 0.045 | 0.008 | met |
+| Least regulator phase margin (deg) | 45 | not measured | 58.0 | 53.0 | missed |
+| Common-mode feedback phase margin (deg) | 45 | not measured | 85.6 | 79.2 | missed |
+| Settling after power-up and reset release (us) | 20 | 0.87 | 5.13 | 0.24 | met |
+| Model against transistors, time to overflow (%) | 1 | 2.86 | | 0.83 | missed |
 | Controller bench and reset test, in sign-off | 0 | not a sign-off bench yet | | | open |
 | Controller flow, violations and slack | 0 | not built | | | open |
-| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.94 | 96.07 | 103.36 | missed |
-| Stretch: linearity at 75% (% FS) | 0.5 | 0.024 | 0.011 | 0.045 | met |
+| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 97.75 | 99.91 | 99.91 | missed |
+| Stretch: linearity at 75% (% FS) | 0.5 | 0.023 | 0.014 | 0.038 | met |
+| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 95.5 | 91.7 | 99.7 | missed |
+| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | 3.8 | 1.4 | 3.6 | missed |
+| Excess phase of the loop gain at 100 kHz (deg, project row) | 10 | 15.5 | 15.2 | 16.5 | missed |
+| Overload recovery (us, project row) | 10 | 7.6 | 9.5 | 6.2 | met |
+| DAC settling after a word step (%, project row) | 0.2 | 0.005 | 0.008 | 0.005 | met |
+| Reset buffer margin (deg, project row) | 45 | | | 107.8 (least) | met |
+| Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 7.2 on the first core | | | missed |
 
-Every figure above comes from one run of `.ci/run` on a clean clone of
-commit e13d523 (`signoff run signoff/cuetau.toml`, 24.5 minutes on 8 cores),
-on the schematic with estimated wire capacitance. The commits after it
-change documents and the list of open items only. The controller's
-own testbench (`failures = 0`) and reset test (`unknown_outputs = 0`) pass in
-`make test`, but are not yet sign-off benches. The output noise at 27 C
-splits into 1.54 nA from the tuning devices, 1.50 nA from the output path,
-0.79 nA from the DAC and 0.78 nA from the capacitor mirrors (noise bench
-shares of the same run).
+The rows down to the stretch rows come from one run of `.ci/run` on a
+clean clone of commit 6ceda5d (schematic, estimated wire capacitance). The
+project rows from the trial count down to the reset buffer come from
+`signoff sim` of the same cells at commit e45cf1e. The stability rows are
+not measured at tt because the tile's DC operating point at -0.9 FS settles
+in a second state under the sign-off run's compatibility mode (design
+notes 46 and 49), and the model bench at ss_cold had not finished when this
+table was written. The output noise at 27 C splits into 1.69 nA from the
+tuning devices, 1.51 nA from the output path, 0.71 nA from the capacitor
+group, 0.57 nA from the DAC and 0.43 nA from the series resistors (noise
+bench shares of the same run).
 
 ## 2. Ports
 
