@@ -5,9 +5,9 @@
 * M10-M9-M11-M12 (right), every loop device at L = 2 um. Pairs M1/M2, M3/M4
 * (and their twins) share sources, so body effect cancels around each loop.
 * The gates, the capacitor mirror and the cascodes add about 1.8 pF to each
-* 5 pF capacitor (function bench with the capacitors halved), so
-* k = S2 S4/(S1 S3) = 0.81 rather than 1/2 keeps the tile's tau at
-* n*phit*C/I_TUNE with C = 5 pF and I_TUNE inside the DAC's range.
+* 5 pF capacitor (function bench with the capacitors halved). The sizes give
+* k = S2 S4/(S1 S3) = 0.81, about 0.71 at work, which puts the tile's tau at
+* 0.97 n*phit*C/I_TUNE with C = 5 pF (function bench at tt).
 
 .subckt integrator_core vdd vss ib rst ilp iln irp irn itl itr itx yl yr
 
@@ -15,9 +15,12 @@
 * Integration capacitors, 4 x 1.25 pF a side, with lead resistors
 * ----------------------------------------------------------------------------
 * The 45 kohm in series with each capacitor puts a zero at 0.7 MHz. In the
-* log domain it advances the output by R*C for every state, which cancels
-* the lag of the capacitor mirror after a reset release and most of the
-* loop's excess phase. The reset switches act on capl, not on the plates.
+* log domain it advances the output by about R*C in a slow ramp and by
+* R*C^2/(C + 1.8 pF), about 0.17 us, in small signal. It cancels the lag of
+* the capacitor mirror after a reset release, which the loss fit saw, and
+* part of the loop's excess phase. R*C does not scale with the calibrated
+* tau, so it widens the trial's spread over the corners. The reset switches
+* act on capl, not on the plates.
 XCL1 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCL2 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCL3 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
@@ -26,7 +29,7 @@ XCR1 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCR2 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCR3 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCR4 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
-XRL  capl platel vss sky130_fd_pr__res_high_po_0p35 l=45                $ 45 kohm, R*C 0.22 us
+XRL  capl platel vss sky130_fd_pr__res_high_po_0p35 l=45                $ 45 kohm
 XRR  capr plater vss sky130_fd_pr__res_high_po_0p35 l=45                $ twin
 
 * ----------------------------------------------------------------------------
