@@ -69,6 +69,10 @@ Is78   0 xcore.s78  dc 0 ac 0
 Is910  0 xcore.s910 dc 0 ac 0
 Is1112 0 xcore.s1112 dc 0 ac 0
 
+* With the default relative tolerance of 1e-3, Newton stopped at -0.9 FS on
+* a point that breaks KCL by about 1 uA at the capacitor node (y = -1.02 uA,
+* capl at 1.37 V); a transient started there returns to y = -0.90 uA.
+.option reltol=1e-4
 .control
 set num_threads=1
 set wr_singlescale
