@@ -10,7 +10,7 @@ BENCHES  := function ramp linearity noise overflow power stability startup trial
 CONTROLLER := rtl/calibration_controller.sv
 MODEL      := model/integrator_model.sv
 
-.PHONY: all logic test check-logic typical signoff optable clean
+.PHONY: all logic layout layout-plots test check-logic typical signoff optable clean
 
 all: logic
 
@@ -37,6 +37,23 @@ $(LOGIC)/trial_tb: $(MODEL) tb/trial_tb.sv tb/model_settings.svh | $(LOGIC)
 
 $(LOGIC)/controller_cosim.vvp: tb/controller_cosim.sv $(CONTROLLER) | $(LOGIC)
 	$(IVERILOG) -s controller_cosim -o $@ $^
+
+# ----------------------------------------------------------------------------
+# Drawn cells
+# ----------------------------------------------------------------------------
+LAYOUTS := input_mirror output_mirror cmfb
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/mirror_parts.tcl
+	@mkdir -p build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 </dev/null
+	@test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
+
+# The plots in doc/plots are generated and committed.
+layout-plots: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) layout/plot_layout.py $$cell || exit 1; done
 
 # ----------------------------------------------------------------------------
 # Tests
