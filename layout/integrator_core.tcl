@@ -343,9 +343,11 @@ for {set c 0} {$c <= $row_count} {incr c} {
 
     # devices
     set x $x_left
+    set ties [list $x_ring_left $x_ring_right]
     foreach inst $instances {
         lassign $inst type w l nf gate source drain diode
         set width [instance_width $inst]
+        if {$x > $x_left} {lappend ties [expr {$x - $instance_gap / 2.0}]}
         set x0 [expr {$x + $width / 2.0}]
         set x [expr {$x + $width + $instance_gap}]
         draw_fet $inst $x0 $ytop
@@ -376,7 +378,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
         }
     }
 
-    # guard ring, tied down at both lower corners
+    # guard ring, tied down at its lower corners and between the devices
     set net [ring_net $kind]
     if {$kind == "p"} {
         set ring_types {plus_diff_type nsd plus_contact_type nsc sub_type nwell}
@@ -386,7 +388,7 @@ for {set c 0} {$c <= $row_count} {incr c} {
     at [expr {($x_ring_left + $x_ring_right) / 2.0}] [expr {($y_ring_bottom + $y_ring_top) / 2.0}]
     sky130::guard_ring [expr {$x_ring_right - $x_ring_left}] [expr {$y_ring_top - $y_ring_bottom}] \
         [dict merge $sky130::ruleset $ring_types {full_metal 1}]
-    foreach xr [list $x_ring_left $x_ring_right] {
+    foreach xr $ties {
         centred mcon $xr $y_ring_bottom 0.17 0.17
         stub $xr [expr {$y_ring_bottom + 0.145}] $track_y($c,drop,$net)
         lappend links [list $c drop $net $xr]
