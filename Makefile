@@ -41,7 +41,7 @@ $(LOGIC)/controller_cosim.vvp: tb/controller_cosim.sv $(CONTROLLER) | $(LOGIC)
 # ----------------------------------------------------------------------------
 # Drawn cells
 # ----------------------------------------------------------------------------
-LAYOUTS := input_mirror output_mirror cmfb
+LAYOUTS := integrator_core input_mirror output_mirror cmfb
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: $(LAYOUTS:%=build/layout/%.gds)

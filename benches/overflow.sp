@@ -5,7 +5,7 @@ overflow: static overflow thresholds of the whole tile in unity feedback
 .include ../spice/integrator_tile.spice
 .include stimulus.spice
 
-.param word=563
+.param word=563 sign=1
 .csparam vdd_value={vdd}
 .csparam vdd_half={vdd/2}
 
@@ -25,7 +25,7 @@ xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
 xtile vdd 0 ibias clk rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
 Vfp inn outp 0
 Vfn inp outn 0
-Ix  inp inn dc 0
+Ix  inp inn dc 0 pwl(0 0 2u 0 12u {sign*0.25u} 152u {sign*0.53u})
 Rxp inp 0 100meg
 Rxn inn 0 100meg
 
@@ -35,24 +35,19 @@ set wr_singlescale
 set wr_vecnames
 save i(Vfp) i(Vfn) v(ovf_pos) v(ovf_neg)
 
-* Coarse sweeps of 40 nA in y from 0.50 to 1.06 FS bracket each flag, so a
-* sample far from nominal still gives a figure. Fine sweeps of 2 nA in y then
-* cover the bracket. A flag that never rises leaves its bracket undefined and
-* the run fails.
-dc Ix 0.25u 0.53u 20n
-meas dc x_pos when v(ovf_pos)=$&vdd_half rise=1
-let x_low = x_pos - 20n
-let x_high = x_pos + 20n
-dc Ix $&x_low $&x_high 1n
+* Slow ramps of y from 0.50 to 1.06 FS at 4 FS/ms, one a sign, each from
+* the operating point at y = 0. The flag is read against y itself, so the
+* lag of y behind the drive does not enter. DC sweeps of the tile in unity
+* feedback stopped on false points near full scale under the sign-off run's
+* compatibility mode and took up to 15 minutes a corner.
+tran 50n 152u 0 50n
 let y = i(Vfp) - i(Vfn)
 let ovf_pos = v(ovf_pos)
 wrdata overflow_up.dat y ovf_pos
 
-dc Ix -0.25u -0.53u -20n
-meas dc x_neg when v(ovf_neg)=$&vdd_half rise=1
-let x_low = x_neg + 20n
-let x_high = x_neg - 20n
-dc Ix $&x_low $&x_high -1n
+alterparam sign=-1
+reset
+tran 50n 152u 0 50n
 let y = i(Vfp) - i(Vfn)
 let ovf_neg = v(ovf_neg)
 wrdata overflow_down.dat y ovf_neg

@@ -39,14 +39,19 @@ XRS      sr     gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=6    ad=0.29
 * ============================================================================
 * Summing node and its regulation. The tie puts both ports on one node.
 * Its supply is limited to 0.6 uA, so the node drops out of regulation
-* only when y is more than 0.35 FS below this threshold.
+* only when y is more than 0.35 FS below this threshold. The long trim
+* devices gain on the units from ff_hot to ss_cold, which cancels most of the
+* threshold's own corner slope (1.9% FS over the corners with one trim
+* device, 0.6% with two, overflow bench on the drawn cells).
 XAS0     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XAS1     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XAS2     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XAS3     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XAS4     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAS5     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAB      ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.8  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 68 nA, centers the threshold over the corners
+XAK0     ina    gth    ak     vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two stacked units, 75 nA
+XAK1     ak     gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lower unit of the stack
+XAB0     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.2  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 75 nA, rises from ff to ss against the units
+XAB1     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.2  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ second trim device
 XAG      da     vb     ina    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
 XAL0C    da     ith    xal0y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
 XAL0     xal0y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
@@ -100,8 +105,10 @@ XBS1     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29
 XBS2     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XBS3     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
 XBS4     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBS5     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBB      ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.8  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 68 nA, centers the threshold over the corners
+XBK0     ipb    gth    bk     vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two stacked units, 75 nA
+XBK1     bk     gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lower unit of the stack
+XBB0     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.2  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 75 nA, rises from ff to ss against the units
+XBB1     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.2  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ second trim device
 XBG      db     vb     ipb    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
 XBL0C    db     ith    xbl0y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
 XBL0     xbl0y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
