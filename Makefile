@@ -74,7 +74,7 @@ check-logic: logic
 # Every bench runs and prints all its rows, met or not. The target fails
 # only where signoff reports a row as not measured (its bench could not run)
 # or cannot read the configuration.
-typical: logic
+typical: logic layout
 	@mkdir -p build
 	@status=0; for bench in $(BENCHES); do \
 	  signoff sim signoff/cuetau.toml $$bench --corner tt 2>&1 | tee build/typical.$$bench.log; \
@@ -83,7 +83,7 @@ typical: logic
 	    echo "typical: bench $$bench could not run"; status=1; fi; \
 	done; exit $$status
 
-signoff: logic
+signoff: logic layout
 	signoff run signoff/cuetau.toml
 
 # ----------------------------------------------------------------------------

@@ -69,10 +69,11 @@ Is78   0 xcore.s78  dc 0 ac 0
 Is910  0 xcore.s910 dc 0 ac 0
 Is1112 0 xcore.s1112 dc 0 ac 0
 
-* With the default relative tolerance of 1e-3, Newton stopped at -0.9 FS on
-* a point that breaks KCL by about 1 uA at the capacitor node (y = -1.02 uA,
-* capl at 1.37 V); a transient started there returns to y = -0.90 uA.
-.option reltol=1e-4
+* Newton stopped on false points at -0.9 FS with a relative tolerance of
+* 1e-3 (tt) and 1e-4 (fs), which break KCL across the series resistors by up
+* to 1 uA (y = -1.02 uA, capl at 1.37 V). A transient started there returns
+* to y = -0.90 uA, so each point is also checked across those resistors.
+.option reltol=1e-5
 .control
 set num_threads=1
 set wr_singlescale
@@ -96,6 +97,11 @@ foreach yop 0 0.9e-6 -0.9e-6
   alter Ixp dc = half
   alter Ixn dc = minus_half
   op
+  let plate_v = abs(v(xcore.platel) - v(xcore.capl)) + abs(v(xcore.plater) - v(xcore.capr))
+  if plate_v > 1e-6
+    echo "false operating point at $point_name: $&plate_v V across the series resistors"
+    quit 1
+  end
   let y_na = 1e9*(i(Vfp) - i(Vfn))
   let common_mode_ua = 0.5e6*(i(Vfp) + i(Vfn))
   echo "point $point_name y_na $&y_na common_mode_ua $&common_mode_ua"

@@ -1262,3 +1262,120 @@ from some starting points under the sign-off run's compatibility mode.
 
 *Fix.* Open. The overflow rows stay listed until the bench cannot land in
 that state, for example with a slow transient ramp or a DC state check.
+
+50. False operating points at -0.9 FS
+=====================================
+
+*Seen.* The state of notes 46, 48 and 49 (y = -1.02 uA at -0.9 FS at tt
+under ``signoff sim``, y = -1.004 uA at fs) is not a state of the circuit.
+In the point found at tt, capl sat at 1.370 V and platel at 1.404 V, so
+0.76 uA flowed through the 45 kohm series resistor into a plate that has
+no other DC path: KCL was broken by about 1 uA. M2 and M5 were in triode
+with 1 mV across them. A transient started from that point with every node
+voltage as its initial condition returned to y = -0.907 uA in 10 us and to
+-0.900 uA in 30 us (scratch deck built from the sign-off run's stability
+deck at tt).
+
+*Cause.* Newton's relative voltage tolerance. With the default of 1e-3 the
+solver stopped at tt while capl was still moving, and at fs the same
+happened with 1e-4. Tolerances of 1e-4 at tt and 1e-5 at fs, or a shunt of
+1e14 ohm on every node, gave y = -0.900 uA with no voltage across the
+resistors.
+
+*Fix.* The stability bench runs its operating points with a relative
+tolerance of 1e-5 and stops with an error when any point leaves more than
+1 uV across the series resistors. Under ``signoff sim`` at tt the bench
+then gave 55.3 deg for the least regulator margin and 82.2 deg for the
+common-mode loop, at 1e-4. At fs (plain deck with the kit's corner files,
+schematic cells, word 563) the bench at 1e-5 found y = -0.9007 uA at
+-0.9 FS and margins of 55.3 and 82.0 deg, so the crossed corner of note 48
+no longer fails. The overflow bench no longer solves DC points of the tile
+(note 51).
+
+51. Overflow bench as slow ramps
+================================
+
+*Seen.* The DC sweeps of the overflow bench took 14 to 16 minutes a corner
+under the sign-off run's compatibility mode (note 47), and one point at tt
+settled on a false point (note 49). With a relative tolerance of 1e-4 the
+tt sweep took 984 s and its flag switched three times.
+
+*Fix.* The bench ramps y through the threshold in a transient at 4 FS/ms,
+from the operating point at y = 0, one ramp a sign, and reads the flag
+against y itself, so the lag of y behind the drive does not enter. Three
+corners take 43 s on three cores under ``signoff sim``. The schematic
+gave 89.11% FS at ss_cold against 89.16% from the old DC sweep.
+
+52. Overflow threshold over the corners
+=======================================
+
+*Seen.* With the four drawn cells in the tile the thresholds were 89.90,
+88.95 and 90.86% FS at tt, ss_cold and ff_hot (``signoff sim`` of the
+overflow bench), so ss_cold missed 89% FS. Lengthening the trim device
+only moved all three corners together (l = 5.4 um gave 90.24, 89.31 and
+91.21% FS). Replacing the trim with two stacked units made the slope
+worse (90.58, 89.07 and 92.45% FS), so the long trim device is what
+cancels part of the slope.
+
+*Fix.* One matched unit of each comparator became two stacked units
+(75 nA), and the trim became two devices of 1/5.2. The thresholds are now
+90.10, 89.68 and 90.27% FS, a spread of 0.6% FS against 1.9%.
+
+53. Overflow threshold mismatch on the second core
+==================================================
+
+*Seen.* With the ramps of note 51 reaching 1.06 FS, 19 of 20 samples at tt
+gave a threshold, from 74.7 to 104.6% FS positive (sigma 8.4%) and 74.1 to
+97.6% FS negative (sigma 6.4%); the ramps now reach 1.2 FS so that every
+sample gives a figure. The design review's budget is 0.3% FS a sign.
+
+*Cause.* The comparator's units are 1/2 devices in weak inversion, and a
+single reference diode sets every sink, so its mismatch moves the whole
+threshold. The sense copies of the output mirror add about 1.9% FS
+(note 23).
+
+*Fix.* Open (design review E9). The rows stay listed with their figures.
+
+54. Drawn cells against the schematic
+=====================================
+
+*Seen.* The drawn input mirror split each 8/8 device into two fingers of
+4/8. Its copy error at ss_cold was 0.10% against 1.07% for the schematic
+with the copy drain at 0.7 V (block bench of the input mirror), because
+the kit's model for a single W = 8, L = 8 PMOS has about ten times the
+output conductance of two W = 4 fingers (scratch sweep at tt: 20 nA/V
+against 1.8 nA/V at 0.55 uA). The common-mode feedback's split error read
+0.2 nA higher on the layout for the same reason. The drawn core's time
+constant at 110 nA is about 8% above the schematic's (1.577 against
+1.458 us at tt, core block bench), and about half of that is 54.7 fF that
+Magic extracts between the plates of each 24.85 um capacitor unit, about
+0.22 pF a side, on top of the device's own capacitance.
+
+*Fix.* None needed in the circuit: the tile benches now simulate the
+drawn cells, and the calibration takes up the time constant. The function
+bench at tt gives a time constant ratio of 1.037 with all four cells drawn.
+
+55. Layout failures of the four drawn cells
+===========================================
+
+- Core: the kit's generators draw at the origin, so devices painted flat in
+  the top cell landed on each other. Each distinct device is drawn once
+  into its own cell and placed by its origin.
+- Core: at a 26 um column pitch one capacitor came within 0.08 um of the
+  next column's bottom-plate via strip (capm.5), and via4 could not land on
+  a top plate over its contacts. The columns are 35.6 um apart and a metal4
+  tab carries each via4 into the gap.
+- Core: the ring-tie metal1 covered its contact by only 0.03 um (met1.5).
+  The stub extends 0.06 um above the contact.
+- Core: the capl and capr tracks ran side by side with 32 fF between two
+  nodes that swing in opposite directions. They now sit at the far ends of
+  each channel, with 3.9 fF between them.
+- Common-mode feedback: rows of 67 um left n-diffusion more than 15 um
+  from a p-tap (LU.2, 20 places). A p-tap line runs between the matched
+  NMOS rows.
+- Common-mode feedback: contacts of crossing tap lines came 0.18 um apart
+  diagonally (ct.2, mcon.2). They stop 0.45 um from each line's end.
+- Common-mode feedback: saving by path named the GDS top cell
+  "build/layout/cmfb", and a device cell drawn after the top cell was open
+  received the rest of the layout. The script saves by name from the build
+  folder and draws every device cell first.
