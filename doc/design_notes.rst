@@ -1379,3 +1379,35 @@ bench at tt gives a time constant ratio of 1.037 with all four cells drawn.
   "build/layout/cmfb", and a device cell drawn after the top cell was open
   received the rest of the layout. The script saves by name from the build
   folder and draws every device cell first.
+
+56. Loss of the drawn core
+==========================
+
+*Seen.* With the four drawn cells in the tile the ramp bench gave a loss of
+0.015, 0.045 and 0.002 at tt, ss_cold and ff_hot, against -0.006, 0.013 and
+-0.010 for the schematic (``signoff sim`` of the ramp bench, with and
+without ``--schematic``). The loss_mismatch row at tt spread from -0.003 to
+0.040 over 20 samples. The drawn core alone moved the loss by about
++0.05, the drawn mirrors and common-mode feedback by about -0.03.
+
+*Cause.* Capacitors added to the schematic core, one group at a time, each
+of the size that the extraction shows, moved the tt loss by less than
+0.004, except 75 fF on itl and itr, which moved it by +0.021. Splitting the
+core's devices into the drawn fingers moved it by -0.001. The tuning inputs
+are the one place where a lag reaches the output directly.
+
+*Fix.* The tuning input capacitors were cut from 0.1 pF to 0.03 pF, in the
+schematic and the layout alike. Each attempt is a run of the ramp bench at
+the three corners and of the stability bench, on the drawn cells:
+
+======= ======================== ==========================
+C       loss (tt, ss_cold, ff)   least regulator margin
+======= ======================== ==========================
+0.1 pF  0.015, 0.045, 0.002      57.5 deg
+none    -0.021, -0.006, -0.024   43.9 deg at tt
+0.04 pF -0.003, 0.020, -0.009    52.5 deg
+0.03 pF -0.007, 0.014, -0.012    50.7 deg
+======= ======================== ==========================
+
+The drawn core also shows an offset of about 1% FS in the ramp fit at
+nominal (no mismatch), against 0.003% on the schematic. It is left open.

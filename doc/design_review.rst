@@ -389,8 +389,40 @@ mirrors, the DAC and the common-mode feedback (the plan changes document).
        samples, and the sense copies alone give 1.9% (note 23).
      - serious
      - Open. It needs sense copies of about 80 times the area, or another
-       way to sense.
+       way to sense. On the second core, with the overflow bench as slow
+       ramps, 19 of 20 samples gave 74.7 to 104.6% FS positive (sigma 8.4%)
+       and 74.1 to 97.6% FS negative (sigma 6.4%) (note 53).
      - overflow_mismatch_positive and _negative (pending).
+   * - E10
+     - The stability bench found no crossover at -0.9 FS at tt under the
+       sign-off run and at the crossed corner fs, with y = -1.02 and
+       -1.004 uA. The points broke KCL across the series resistors by up to
+       1 uA, and a transient from the tt point returned to -0.90 uA
+       (note 50).
+     - serious
+     - Operating points at a relative tolerance of 1e-5, and a check that
+       stops the bench on any point with more than 1 uV across the series
+       resistors. The overflow bench ramps in a transient (note 51).
+     - stability at every corner; the fs crossing rerun as a plain deck.
+   * - E11
+     - With the drawn cells the overflow threshold at ss_cold fell to
+       88.95% FS, because the threshold moved 1.9% FS over the corners.
+     - serious
+     - Two long trim devices and one stacked pair of units in each
+       comparator, 0.6% FS over the corners (note 52).
+     - overflow_positive and overflow_negative at every corner.
+   * - E12
+     - A single W = 8 um PMOS of the kit's model has about ten times the
+       output conductance of the two 4 um fingers that are drawn, so the
+       schematic's input-mirror copy error at ss_cold (1.07%) was not that
+       of the layout (0.10%). Magic adds 54.7 fF between the plates of each
+       capacitor unit, so the drawn core's time constant is about 8% above
+       the schematic's (note 54).
+     - moderate
+     - The tile benches simulate the four drawn cells. The calibration
+       takes up the time constant.
+     - every tile row on the extracted cells; the block rows of the four
+       drawn cells.
 
 6. Review of the second changed plan
 ====================================

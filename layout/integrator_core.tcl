@@ -33,7 +33,7 @@ set level_length    1.0     ;# MG
 
 set cap_side        24.85   ;# one of four integration capacitors a side
 set comp_side       11.0    ;# regulator compensation, 0.25 pF
-set tune_side       7.0     ;# tuning input, 0.1 pF
+set tune_side       3.8     ;# tuning input, 0.03 pF
 set res_length      45.0
 
 # ----------------------------------------------------------------------------
@@ -511,7 +511,7 @@ set sheet_left [expr {$x_small - 1.5}]
 set avoid [list $y_res_low $y_res_high $y_capr]
 set small [list ilp $comp_side iln $comp_side irp $comp_side irn $comp_side \
                itl $tune_side itr $tune_side]
-set y_small [expr {$y_middle - 32.0}]
+set y_small [expr {$y_middle - 31.0}]
 foreach {net side} $small {
     set xc [expr {$x_small + $side / 2.0}]
     set yc [expr {$y_small + $side / 2.0}]
