@@ -1411,3 +1411,90 @@ none    -0.021, -0.006, -0.024   43.9 deg at tt
 
 The drawn core also shows an offset of about 1% FS in the ramp fit at
 nominal (no mismatch), against 0.003% on the schematic. It is left open.
+
+57. Trial time over tau across the corners, attempts
+====================================================
+
+*Seen.* On the present schematic (``signoff sim --schematic`` of the
+calibration bench) a half took 1.731, 1.675 and 1.801 ramp time constants
+at tt, ss_cold and ff_hot, so ugf_self was 95.15, 92.10 and 99.09 kHz. On
+the drawn cells it is 95.9, 92.8 and 100.1 kHz (sign-off run of commit
+4ec8671).
+
+*Cause.* The series resistors give a lead of about R C, 0.32, 0.26 and
+0.20 us at ss_cold, tt and ff_hot, because res_high_po and the MIM move by
+about 15% and 11% at their corners and together. That is about 0.074 of
+the 0.126 spread in trial time over tau. Without the resistors about 0.05
+remains: the lag just after release (0.03), the threshold spread (0.012)
+and the gap between the ramp-fit tau and the trial's own tau (0.013). A
+count offset cannot take it up, because the model's search uses the same
+offset.
+
+*Attempts.* Schematic runs at the calibrated words (610, 747, 536); the
+trial time is read from the trial bench, ugf_self is the calibration
+bench's where marked and otherwise ugf(word) times the count over 573.
+
+=== ================================================ ======================= =====================
+#   Change                                           Trial over tau          ugf_self (kHz)
+=== ================================================ ======================= =====================
+1   Resistors removed                                1.951, 1.927, 1.979     107.3, 106.1, 108.9
+2   Resistors of 18 kohm                             1.875, 1.837, 1.919     103.3, 101.2, 105.6
+3   Resistors of 33 kohm                             1.809, 1.763, 1.866     99.7, 97.2, 102.9
+4   R C held equal at every corner (diagnostic)      1.731, 1.719, 1.757     95.2, 94.6, 96.9
+5   Input feed-forward of 1/8 into the outputs       1.630, 1.580, 1.685     89.5, 86.9, 92.6
+6   Cascode gate raised                              1.697, 1.614, 1.782     93.3, 88.7, 98.2
+7   No resistors, feed-forward of 1/8                1.823, 1.804, 1.836     100.5, 99.1, 101.2
+8   As 7, output copies of 1/30 fed back             1.716, 1.698, 1.730     94.6, 93.3, 95.2
+9   No resistors, feed-forward 1/10, copies 1/48     1.780, 1.761, 1.799     98.1, 96.8, 99.1
+10  No resistors, feed-forward 0.075, copies 1/48    1.805, 1.784, 1.827     99.5, 98.1, 100.6
+=== ================================================ ======================= =====================
+
+Attempt 3 missed the loss row at ss_cold (0.026 at word 563). Attempt 7
+gave a loss of 0.033 to 0.035. Attempt 10 gave -0.005, 0.021 and -0.016
+at word 563, 0.001 over at ss_cold, and ran with ideal sinks for the
+feed-forward's common mode. Raising the cascode gate (attempt 6) widened
+the spread, and the rate ratio rose to 13.6 to 22.4%.
+
+*Fix.* Open. The direction that brings the trial into line is attempt 10:
+no series resistors, a linear copy of the input into the outputs whose
+lead is a fixed share of tau, and a small output copy into the core inputs
+to cancel the loss. It adds elements to the signal path, so it needs a
+review of the changed plan, a real common-mode sink, and trial and
+calibration posts that accept the output step at release.
+
+58. Overflow threshold mismatch, attempts
+=========================================
+
+*Seen.* Note 53. Mismatch applied to one group at a time (all other
+devices at mult = 1e12 in a scratch copy of the sign-off deck, seed 1)
+put almost the whole spread in the comparator (-26.8 and +14.3% FS against
+-26.0 and +15.6% FS for the whole tile).
+
+*Cause.* The trip path more than the sinks. The flag trips when the
+regulating device XAG still carries about 66 nA, and that current moves
+exponentially with the offset of the 1/0.15 first-stage inputs. With
+matched sinks and the old trip path the sigma stayed at 6.5 and 6.9% FS
+over six samples.
+
+*Attempts.* Overflow bench under ``signoff sim`` on the drawn cells:
+
+=== =============================================== ======================== =================
+#   Change                                          tt, ss_cold, ff_hot      sigma pos, neg
+=== =============================================== ======================== =================
+1   Sinks on the bias cell's gate line, 18 units    91.97 at tt              not run
+2   17 units and a stack, trip near 22 nA           89.36, 87.96, 89.83      2.47, 3.72 (6)
+3   Trip current cut eight times                    91.12, 89.83, 91.34      not run
+4   As 3, stack of 5                                90.42, 89.16, 90.65      2.47, 3.72 (6)
+5   Replica source as four long units               91.07, 89.87, 91.27      not run
+6   As 4, stack of 10                               90.53, 89.35, 90.72      2.83, 2.52 (20)
+7   As 6 with the old trip path                     88.54, 86.89, 89.44      6.49, 6.89 (6)
+=== =============================================== ======================== =================
+
+Attempt 6 brings the sigma from 10.1 and 7.3% FS to 2.8 and 2.5% FS, but
+its flag delay is 245 ns against 7 ns, because the trip current is small.
+The drawn output mirror's sense copies alone move the threshold by 2 to
+4% FS a sign (three seeds), and the bias cell by about 0.45% FS.
+
+*Fix.* Open. A fast flag with a small spread needs the trip set by a
+current comparison rather than by a voltage offset, and the sense copies
+need either much more area or a sense path that uses no separate copies.
