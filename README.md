@@ -30,54 +30,72 @@ bias, on a 1.8 V supply (1.62 to 1.98 V) from 0 to 85 C.
 
 ## 1. Results
 
-The table gives the rows as measured on the schematic (no cell is drawn
-yet) at the three locked corners: tt (1.80 V, 27 C), ss_cold (ss, 1.62 V,
-0 C) and ff_hot (ff, 1.98 V, 85 C). Rows with mismatch ran 20 fixed-seed
-samples at tt. A row marked "missed" stands in `signoff/pending` with its
-figure and reason.
+The table gives the rows at the three locked corners: tt (1.80 V, 27 C),
+ss_cold (ss, 1.62 V, 0 C, res and cap high) and ff_hot (ff, 1.98 V, 85 C,
+res and cap low). The core, the input and output mirrors and the
+common-mode feedback are simulated as their extracted layouts (Magic, C
+only); the bias cell, the tuning DAC and the overflow comparator as their
+schematics with junction areas, and the wires between cells as estimated
+capacitances. Rows with mismatch ran 20 fixed-seed samples at tt. A row
+marked "missed" stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Unity-gain frequency after calibration (kHz) | 95 to 105 | 97.75 (word 598) | 99.91 (word 741) | 99.91 (word 540) | met |
-| Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.004 | 0.002 | 0.006 | met |
-| Loss g, open-loop ramp | -0.02 to 0.02 | -0.008 | 0.008 | -0.010 | met |
-| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.018 to 0.020 | | | met |
-| Input offset sigma, 20 samples (% FS) | 2 | 1.53 | | | met |
-| Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.52 (27 C), 2.60 (85 C) | | | missed |
-| Overflow threshold, positive (% FS) | 89 to 91 | 89.94 | 89.16 | 90.84 | met |
-| Overflow threshold, negative (% FS) | 89 to 91 | 84.74 | 89.16 | 90.84 | missed |
-| Supply power (uW) | 50 | 37.7 | | | met |
-| Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 0.972 | | | met |
-| Final error of a 50% step in unity feedback (% FS) | 2 | 0.013 | 0.045 | 0.008 | met |
-| Least regulator phase margin (deg) | 45 | not measured | 58.0 | 53.0 | missed |
-| Common-mode feedback phase margin (deg) | 45 | not measured | 85.6 | 79.2 | missed |
-| Settling after power-up and reset release (us) | 20 | 0.87 | 5.13 | 0.24 | met |
-| Model against transistors, time to overflow (%) | 1 | 2.86 | | 0.83 | missed |
+| Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.18 (word 653) | 100.48 (word 782) | 99.08 (word 586) | met |
+| Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.003 | 0.010 | 0.007 | met |
+| Loss g, open-loop ramp | -0.02 to 0.02 | -0.007 | 0.014 | -0.012 | met |
+| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.023 to 0.028 | | | missed |
+| Input offset sigma, 20 samples (% FS) | 2 | 1.69 | | | met |
+| Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.49 (27 C), 2.55 (85 C) | | | missed |
+| Overflow threshold, positive (% FS) | 89 to 91 | 90.10 | 89.68 | 90.27 | met |
+| Overflow threshold, negative (% FS) | 89 to 91 | 90.09 | 89.67 | 90.27 | met |
+| Supply power (uW) | 50 | 37.5 | | | met |
+| Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 1.037 | | | met |
+| Final error of a 50% step in unity feedback (% FS) | 2 | 0.019 | 0.052 | 0.013 | met |
+| Least regulator phase margin (deg) | 45 | 52.2 | 54.2 | 50.7 | met |
+| Common-mode feedback phase margin (deg) | 45 | 81.5 | 85.3 | 77.5 | met |
+| Settling after power-up and reset release (us) | 20 | 2.59 | 1.13 | 6.32 | met |
+| Model against transistors, time to overflow (%) | 1 | 3.77 | 2.15 | 5.88 | missed |
 | Controller bench and reset test, in sign-off | 0 | not a sign-off bench yet | | | open |
 | Controller flow, violations and slack | 0 | not built | | | open |
-| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 97.75 | 99.91 | 99.91 | missed |
-| Stretch: linearity at 75% (% FS) | 0.5 | 0.023 | 0.014 | 0.038 | met |
-| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 95.5 | 91.7 | 99.7 | missed |
-| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | 3.8 | 1.4 | 3.6 | missed |
-| Excess phase of the loop gain at 100 kHz (deg, project row) | 10 | 15.5 | 15.2 | 16.5 | missed |
-| Overload recovery (us, project row) | 10 | 7.6 | 9.5 | 6.2 | met |
+| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.18 | 100.48 | 99.08 | met |
+| Stretch: linearity at 75% (% FS) | 0.5 | 0.021 | 0.022 | 0.040 | met |
+| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 95.9 | 92.8 | 100.1 | missed |
+| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | 4.37 | 2.68 | 3.96 | missed |
+| Excess phase of the loop gain at 100 kHz (deg, project row) | 10 | 18.2 | 17.5 | 19.6 | missed |
+| Overload recovery (us, project row) | 10 | 7.84 | 9.57 | 6.86 | met |
 | DAC settling after a word step (%, project row) | 0.2 | 0.005 | 0.008 | 0.005 | met |
-| Reset buffer margin (deg, project row) | 45 | | | 107.8 (least) | met |
-| Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 7.2 on the first core | | | missed |
+| Reset buffer margin (deg, project row) | 45 | 112.4 | 118.4 | 106.2 | met |
+| Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 10.1 (positive), 7.3 (negative) | | | missed |
 
-The rows down to the stretch rows come from one run of `.ci/run` on a
-clean clone of commit 6ceda5d (schematic, estimated wire capacitance). The
-project rows from the trial count down to the reset buffer come from
-`signoff sim` of the same cells at commit e45cf1e. The stability rows are
-not measured at tt because the tile's DC operating point at -0.9 FS settles
-in a second state under the sign-off run's compatibility mode (design
-notes 46 and 49), and the model bench at ss_cold had not finished when this
-table was written. The output noise at 27 C splits into 1.69 nA from the
-tuning devices, 1.51 nA from the output path, 0.71 nA from the capacitor
-group, 0.57 nA from the DAC and 0.43 nA from the series resistors (noise
-bench shares of the same run).
+Every figure comes from one `signoff run signoff/cuetau.toml` of commit
+4ec8671, on the working tree with the layouts built by `make layout`. The
+model row compares the positive halves; the negative halves gave 4.08,
+6.34 and 1.61%. The extracted devices carry no schematic names, so the
+noise bench's device-group shares are meaningful only with
+`signoff sim ... --schematic`.
 
-## 2. Ports
+## 2. Layout
+
+The four cells below are drawn in Magic Tcl from the PDK's device
+generators (`layout/*.tcl`, built by `make layout`) and each has its own
+sign-off configuration of kind analog. Each passes Magic's full DRC rules,
+the PDK's KLayout deck and LVS, and its block row holds at the three
+corners (the same commit, `signoff run signoff/CELL.toml`).
+
+| Cell | Area (um2) | Wiring (fF) | Block row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| integrator_core | 35248 | 2404 | time constant at 110 nA, 1.2 to 2.2 us | 1.58 | 1.76 | 1.52 |
+| input_mirror | 541 | 113 | copy error, at most 1% | 0.013 | 0.097 | 0.075 |
+| output_mirror | 745 | 116 | copy error, at most 1% | 0.40 | 0.80 | 0.32 |
+| cmfb | 5028 | 519 | split error, -2 to 2 nA | 1.28 | 1.46 | 0.96 |
+
+The core holds the two 5 pF capacitors as eight 1.25 pF units in a common
+centroid, with its twin devices split about a shared axis and dummies at
+every row end. The plots in `doc/plots/layout_*.png` are generated by
+`layout/plot_layout.py` (`make layout-plots`).
+
+## 3. Ports
 
 The tile `integrator_tile` has the ports below, in this order.
 
@@ -96,16 +114,16 @@ Unity feedback connects outp to inn and outn to inp. After power-up, rst
 must be held until the DAC and the reset level have settled (see the open
 points in section 4).
 
-## 3. Build and test
+## 4. Build and test
 
-The project needs ngspice, Icarus Verilog, Python 3 with numpy and pytest,
-and the project's sign-off command `signoff`, which is installed on the
-project's machines. `signoff run signoff/cuetau.toml` judges every row of
+The project needs ngspice, Icarus Verilog, Magic with the sky130A PDK under
+`PDK_ROOT`, Python 3 with numpy and pytest, and the project's sign-off
+command `signoff`, which is installed on the project's machines. `signoff run signoff/cuetau.toml` judges every row of
 the specification at every corner; its last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
-On a fresh machine, this runs every testbench of the tile at the typical
-corner:
+On a fresh machine, this builds the four layouts and runs every testbench
+of the tile at the typical corner, printing every row, met or not:
 
     python3 -m pip install numpy pytest && make typical
 
@@ -114,30 +132,34 @@ test):
 
     python3 -m pip install numpy pytest && make test
 
-Continuous integration (`.ci/run`) runs `make test` and then `signoff run`
-on the whole configuration. `make optable` writes the operating-point table
+Continuous integration (`.ci/run`) builds the layouts, runs `make test`
+and then `signoff run` on every configuration in `signoff/`: the four drawn
+cells (DRC, LVS, their block rows and the layout fault) and the tile (every
+row at every corner, and the planted circuit faults). `make optable` writes the operating-point table
 in `doc/operating_points.rst`.
 
 | Folder | Contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a cell, and the top `integrator_tile` |
+| `layout/` | one Magic Tcl script a drawn cell, and the plot script |
 | `benches/` | ngspice testbenches, one a row group, and their shared stimulus |
 | `rtl/`, `model/`, `tb/` | calibration controller, real-number model, their testbenches |
 | `cuetau/` | measurement code run after the benches, the calibration and model benches |
-| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
+| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs and the planted faults |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
 | `doc/` | design review, design notes, plan changes, operating points |
 
-## 4. Open points
+## 5. Open points
 
 The open items are listed in `signoff/pending`, each with its figure and
-reason; continuous integration prints the list. The main ones are the
-layouts and the extracted tile, the planted faults, the controller's
-sign-off benches and flow, the output noise (the tuning devices alone give
-about 1.7 nA), the overflow threshold's mismatch, the agreement of the model
-with the transistors, the spread of a trial's time over the ramp time
-constant across the corners, the open-loop rate near full scale and the
-loop's excess phase. The design review (`doc/design_review.rst`) lists every
-finding with the test or run that covers it, and the design notes
+reason; continuous integration prints the list. The main ones are the loss
+over mismatch samples on the drawn cells, the overflow threshold's
+mismatch, the spread of a trial's time over the ramp time constant across
+the corners (the series resistors' corner, ten attempts in design note 57),
+the agreement of the model with the transistors, the controller's sign-off
+benches and flow, the output noise (the tuning devices alone give about
+1.7 nA), the open-loop rate near full scale and the loop's excess phase.
+The design review (`doc/design_review.rst`) lists every finding with the
+test or run that covers it, and the design notes
 (`doc/design_notes.rst`) record each failure and each attempt on a missed
 row.
