@@ -69,7 +69,10 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 | Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 10.1 (positive), 7.3 (negative) | | | missed |
 
 Every figure comes from one `signoff run signoff/cuetau.toml` of commit
-4ec8671, on the working tree with the layouts built by `make layout`. The
+4ec8671, on the working tree with the layouts built by `make layout`.
+`.ci/run` on a clean clone of commit 23c8450 with an empty HOME gave the
+same figures (SIGNOFF OPEN, 17.6 minutes on 8 cores, of which 1009 s for
+the tile's sign-off run). The
 model row compares the positive halves; the negative halves gave 4.08,
 6.34 and 1.61%. The extracted devices carry no schematic names, so the
 noise bench's device-group shares are meaningful only with
