@@ -48,6 +48,7 @@ layout: $(LAYOUTS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl layout/mirror_parts.tcl
 	@mkdir -p build/layout
+	@rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 </dev/null
 	@test -s $@ || { tail -n 20 build/layout/$*.log; exit 1; }
 

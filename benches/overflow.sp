@@ -1,6 +1,6 @@
 overflow: static overflow thresholds of the whole tile in unity feedback
 * ============================================================================
-* overflow.sp                       threshold search, both signs
+* overflow.sp                       threshold ramps, both signs
 * ============================================================================
 .include ../spice/integrator_tile.spice
 .include stimulus.spice

@@ -90,7 +90,7 @@ foreach yop 0 0.9e-6 -0.9e-6
   let minus_half = -$yop/2
 
   * Each point starts from the solution at y = 0. Stepped straight from
-  * +0.9 FS, the solver found a state with y = -1.02 uA at -0.9 FS.
+  * +0.9 FS, the solver stopped on a false point with y = -1.02 uA.
   alter Ixp dc = 0
   alter Ixn dc = 0
   op

@@ -1498,3 +1498,31 @@ The drawn output mirror's sense copies alone move the threshold by 2 to
 *Fix.* Open. A fast flag with a small spread needs the trip set by a
 current comparison rather than by a voltage offset, and the sense copies
 need either much more area or a sense path that uses no separate copies.
+
+59. Small capacitor links of the drawn core
+===========================================
+
+*Seen.* With the tuning capacitors cut to 3.8 um a side (note 56), LVS of
+the core found the top plate of the itr capacitor on a net of its own.
+
+*Cause.* A metal4 link that met the level of a resistor stack was moved
+2 um up, which is off a plate of 3.8 um. The first mend moved the whole
+column of small capacitors by 1 um, which only avoided the collision.
+
+*Fix.* A link now moves to the side of the stack that stays on its plate,
+and the layout script stops with an error when no side does. The make
+rule deletes a cell's GDS before Magic runs, so a script that stops can
+never leave an older GDS in place. DRC and LVS of the core are clean with
+the column back at its first place.
+
+60. Operating-point table at the tighter tolerance
+==================================================
+
+*Seen.* With a relative tolerance of 1e-5, the operating-point table's
+plain deck (no compatibility mode) did not converge at ss_cold and wrote
+no points. At 1e-4 it converged, but at ss_cold +0.9 FS it stopped away
+from the drive.
+
+*Fix.* Open. The table runs at 1e-4 and states which point did not reach
+its drive. The stability bench, which runs under the sign-off run, holds
+1e-5 and checks every point across the series resistors.

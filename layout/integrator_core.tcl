@@ -511,14 +511,22 @@ set sheet_left [expr {$x_small - 1.5}]
 set avoid [list $y_res_low $y_res_high $y_capr]
 set small [list ilp $comp_side iln $comp_side irp $comp_side irn $comp_side \
                itl $tune_side itr $tune_side]
-set y_small [expr {$y_middle - 31.0}]
+set y_small [expr {$y_middle - 32.0}]
 foreach {net side} $small {
     set xc [expr {$x_small + $side / 2.0}]
     set yc [expr {$y_small + $side / 2.0}]
     draw_cap $side $xc $yc
+    # The link must land on the plate, so a link that meets a resistor
+    # stack's level moves to whichever side of it stays on the plate.
     set y_link $yc
+    set reach [expr {$side / 2.0 - 0.5}]
     foreach y_busy $avoid {
-        if {abs($y_link - $y_busy) < 1.5} {set y_link [expr {$y_busy + 2.0}]}
+        if {abs($y_link - $y_busy) < 1.5} {
+            set y_link [expr {$y_busy + ($yc >= $y_busy ? 2.0 : -2.0)}]
+        }
+    }
+    if {abs($y_link - $yc) > $reach} {
+        error "link of $net at $y_link misses its plate centred at $yc"
     }
     link_trunk $net $y_link [expr {$x_small + 1.0}]
     set y_small [expr {$y_small + $side + 0.4 + $small_gap}]
