@@ -1526,3 +1526,20 @@ from the drive.
 *Fix.* Open. The table runs at 1e-4 and states which point did not reach
 its drive. The stability bench, which runs under the sign-off run, holds
 1e-5 and checks every point across the series resistors.
+
+61. Mismatch samples follow the extraction's device order
+=========================================================
+
+*Seen.* Moving the small capacitors' links (note 59) changed no device,
+yet the 20 samples at tt changed: loss over the samples went from -0.023
+to 0.028 (4 outside) to -0.026 to 0.023 (2 outside), and the offset sigma
+from 1.69 to 1.78% FS (``.ci/run`` of commits 23c8450 and 1b769cf). The
+nominal figures moved by less than 0.5%.
+
+*Cause.* Each extracted finger draws its own mismatch, and the order of the
+devices in the extracted netlist follows the layout, so the fixed seeds
+land on other devices after any layout edit.
+
+*Fix.* None in the circuit. A 20-sample figure on the drawn cells carries
+this scatter, so the loss and offset rows need margin beyond it, which the
+loss row does not have (design note 56).

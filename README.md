@@ -41,40 +41,39 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.18 (word 653) | 100.48 (word 782) | 99.08 (word 586) | met |
+| Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.17 (word 653) | 100.48 (word 782) | 99.08 (word 586) | met |
 | Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.003 | 0.010 | 0.007 | met |
 | Loss g, open-loop ramp | -0.02 to 0.02 | -0.007 | 0.014 | -0.012 | met |
-| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.023 to 0.028 | | | missed |
-| Input offset sigma, 20 samples (% FS) | 2 | 1.69 | | | met |
+| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.026 to 0.023, 2 outside | | | missed |
+| Input offset sigma, 20 samples (% FS) | 2 | 1.78 | | | met |
 | Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.49 (27 C), 2.55 (85 C) | | | missed |
 | Overflow threshold, positive (% FS) | 89 to 91 | 90.10 | 89.68 | 90.27 | met |
 | Overflow threshold, negative (% FS) | 89 to 91 | 90.09 | 89.67 | 90.27 | met |
 | Supply power (uW) | 50 | 37.5 | | | met |
 | Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 1.037 | | | met |
 | Final error of a 50% step in unity feedback (% FS) | 2 | 0.019 | 0.052 | 0.013 | met |
-| Least regulator phase margin (deg) | 45 | 52.2 | 54.2 | 50.7 | met |
+| Least regulator phase margin (deg) | 45 | 52.1 | 54.1 | 50.6 | met |
 | Common-mode feedback phase margin (deg) | 45 | 81.5 | 85.3 | 77.5 | met |
-| Settling after power-up and reset release (us) | 20 | 2.59 | 1.13 | 6.32 | met |
-| Model against transistors, time to overflow (%) | 1 | 3.77 | 2.15 | 5.88 | missed |
+| Settling after power-up and reset release (us) | 20 | 2.59 | 1.13 | 6.33 | met |
+| Model against transistors, time to overflow (%) | 1 | 3.80 | 2.17 | 5.90 | missed |
 | Controller bench and reset test, in sign-off | 0 | not a sign-off bench yet | | | open |
 | Controller flow, violations and slack | 0 | not built | | | open |
-| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.18 | 100.48 | 99.08 | met |
+| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.17 | 100.48 | 99.08 | met |
 | Stretch: linearity at 75% (% FS) | 0.5 | 0.021 | 0.022 | 0.040 | met |
-| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 95.9 | 92.8 | 100.1 | missed |
-| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | 4.37 | 2.68 | 3.96 | missed |
+| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 95.9 | 92.8 | 100.3 | missed |
+| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | 4.34 | 2.65 | 3.93 | missed |
 | Excess phase of the loop gain at 100 kHz (deg, project row) | 10 | 18.2 | 17.5 | 19.6 | missed |
-| Overload recovery (us, project row) | 10 | 7.84 | 9.57 | 6.86 | met |
+| Overload recovery (us, project row) | 10 | 7.83 | 9.57 | 6.86 | met |
 | DAC settling after a word step (%, project row) | 0.2 | 0.005 | 0.008 | 0.005 | met |
 | Reset buffer margin (deg, project row) | 45 | 112.4 | 118.4 | 106.2 | met |
 | Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 10.1 (positive), 7.3 (negative) | | | missed |
 
-Every figure comes from one `signoff run signoff/cuetau.toml` of commit
-4ec8671, on the working tree with the layouts built by `make layout`.
-`.ci/run` on a clean clone of commit 23c8450 with an empty HOME gave the
-same figures (SIGNOFF OPEN, 17.6 minutes on 8 cores, of which 1009 s for
-the tile's sign-off run). The
-model row compares the positive halves; the negative halves gave 4.08,
-6.34 and 1.61%. The extracted devices carry no schematic names, so the
+Every figure comes from `.ci/run` on a clean clone of commit 1b769cf with
+an empty HOME (SIGNOFF OPEN, 18.2 minutes on 8 cores, of which 1047 s for
+the tile's sign-off run). The commit after it changes only this file and
+the wording of the open items. The model row compares the positive
+halves; the negative halves gave 4.08,
+6.35 and 1.61%. The extracted devices carry no schematic names, so the
 noise bench's device-group shares are meaningful only with
 `signoff sim ... --schematic`.
 
@@ -84,7 +83,7 @@ The four cells below are drawn in Magic Tcl from the PDK's device
 generators (`layout/*.tcl`, built by `make layout`) and each has its own
 sign-off configuration of kind analog. Each passes Magic's full DRC rules,
 the PDK's KLayout deck and LVS, and its block row holds at the three
-corners (the same commit, `signoff run signoff/CELL.toml`).
+corners (the same `.ci/run`, `signoff run signoff/CELL.toml`).
 
 | Cell | Area (um2) | Wiring (fF) | Block row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
