@@ -1543,3 +1543,185 @@ land on other devices after any layout edit.
 *Fix.* None in the circuit. A 20-sample figure on the drawn cells carries
 this scatter, so the loss and offset rows need margin beyond it, which the
 loss row does not have (design note 56).
+
+62. Crossed corners on the drawn cells
+======================================
+
+Note 48 was repeated on the present cells, with the four drawn cells
+extracted and bias, DAC and comparator as schematics. Each block's shortest
+bench ran once at word 563 under ``signoff sim`` with a scratch
+configuration that adds the eight crossings as corners (not committed, not
+part of CI). The word that would calibrate each case is 563 times 100 kHz
+over the unity-gain frequency of the ramp fit at word 563.
+
+.. list-table:: Crossed corners at word 563, drawn cells (commit 8258b29).
+   :header-rows: 1
+
+   * - Corner
+     - tau ratio
+     - Loss
+     - UGF (kHz)
+     - Word
+     - Threshold +/- (% FS)
+     - Start-up (us)
+     - DAC error (%)
+     - Margins (deg)
+   * - ss, 1.98 V, 0 C
+     - 1.034
+     - -0.018
+     - 93.0
+     - 605
+     - 90.87 / 90.88
+     - 5.99
+     - 0.004
+     - 52.3, 79.7
+   * - ff, 1.62 V, 85 C
+     - 0.994
+     - 0.018
+     - 80.6
+     - 699
+     - 89.29 / 89.28
+     - 0.56
+     - 0.012
+     - 51.9, 82.3
+   * - sf, 1.8 V, 27 C
+     - 1.035
+     - -0.011
+     - 87.1
+     - 646
+     - 89.95 / 89.96
+     - 3.12
+     - 0.013
+     - 51.9, 81.7
+   * - fs, 1.8 V, 27 C
+     - 1.040
+     - -0.001
+     - 87.8
+     - 642
+     - 90.24 / 90.26
+     - 0.85
+     - 0.003
+     - 52.2, 81.1
+   * - tt, res and cap high
+     - 1.123
+     - -0.003
+     - 80.8
+     - 697
+     - 90.10 / 90.11
+     - 0.59
+     - 0.006
+     - 53.0, 82.7
+   * - tt, res and cap low
+     - 0.956
+     - -0.004
+     - 95.4
+     - 590
+     - 90.10 / 90.09
+     - 4.06
+     - 0.005
+     - 51.2, 80.0
+   * - ss, 1.62 V, 0 C, res and cap low
+     - 1.100
+     - 0.015
+     - 89.7
+     - 628
+     - 89.67 / 89.66
+     - 1.14
+     - 0.007
+     - 52.4, 83.0
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 0.967
+     - 0.003
+     - 82.1
+     - 686
+     - 90.27 / 90.28
+     - 5.37
+     - 0.006
+     - 52.4, 80.3
+
+No block stopped working and no row was missed. The stability bench found
+every operating point within its check across the series resistors, so
+the fs case of note 48 is met (52.2 and 81.1 deg). The tau ratio uses the
+nominal 5 pF and therefore carries the capacitor corner, which the
+calibration takes up; every word lies between 590 and 699, inside the
+DAC's 384 to 845. The closest rows are the loss at ss 1.98 V and at ff
+1.62 V (-0.018 and 0.018 against 0.02) and the positive threshold at ss
+1.98 V (90.88 against 91% FS). Start-up is set by the common mode reaching
+its band, while the output settles in 0.5 to 0.9 us.
+
+63. Common mode, collapse and DAC headroom at the locked corners
+================================================================
+
+Three review findings that had been run at tt only were run at ss_cold and
+ff_hot on the drawn cells (``signoff sim`` with scratch copies of the
+overload, dac_settling and startup benches that save the inner nodes).
+
+The common mode after a release in unity feedback with zero input (finding
+C4, note 35) is given in the table below. Every value lies inside the
+0.4 to 0.7 uA window that the trial bench holds at each release.
+
+.. list-table:: Output common mode after the reset release (uA).
+   :header-rows: 1
+
+   * - Corner
+     - In reset
+     - First 2 us
+     - Settled, 25 to 30 us
+     - Worst deviation
+   * - tt
+     - 0.524
+     - 0.524 to 0.558
+     - 0.547
+     - 4.4%
+   * - ss_cold
+     - 0.514
+     - 0.514 to 0.542
+     - 0.547
+     - 6.1%
+   * - ff_hot
+     - 0.531
+     - 0.531 to 0.571
+     - 0.547
+     - 3.0%
+
+At +-1 FS (finding D4) the common mode peaks at 0.586 to 0.596 uA, 6.5 to
+8.4% above I_B, and the + inputs stay 0.21 to 0.33 V above their loop
+sources at the three corners. After a 2 FS overload the starved + input
+keeps 27 and 18 mV above its loop source at tt, 130 and 115 mV at ss_cold,
+and 9 mV and -6 mV at ff_hot, where the split pair's source sits at 0.30 V
+at rest against 0.37 V at tt. The tile still recovers in 6.86 us there
+(overload row), so the -2 FS case at ff_hot is the one with no margin left.
+A higher source level for the split pair would restore it.
+
+The DAC's follower line (finding F5) was read at ss_cold and at sf, 1.62 V,
+0 C. At full scale pg sits at 0.181 and 0.163 V, and the cascode keeps 74
+and 64 mV of drain voltage, below 4 phi_t (94 mV) but above the model's
+saturation voltage, so a sink unit loses about 1% (24.8 against 25.0 nA).
+At every word up to 845 the cascode keeps more than 4 phi_t. The DAC error
+after the word steps 512, 1023, the calibrated word and 1023 again is
+0.030% at ss_cold and 0.043% at sf, and start-up takes 0.45 to 0.64 us. A
+loop break at the follower gate gives 49.1 dB and 75.2 deg at ss_cold and
+47.8 dB and 72.9 deg at sf at full scale (72.2 deg at tt, 68.6 deg at
+ff_hot). The finding holds no failure at these corners.
+
+64. Second half after a short reset
+===================================
+
+*Seen.* With the reset asserted at the flag and held 2 us, as the
+controller does, the -50% half ran longer than after a 20 us hold by 0.34%
+of the summed count at tt, 0.60% at ss_cold, 0.20% at ff_hot and 0.05% at
+tt with res and cap high at 85 C, against the 0.1% that the calibration
+budget gives the trial's residual. A hold of 6 us, as the trial bench uses,
+gave 0.03% or less at the two corners where it was run (scratch copy of the
+trial bench on the drawn cells).
+
+*Cause.* The common state, not a residual across the series resistors. The
+two plates differ by at most 0.23 mV at release, and the output 20 ns after
+release is within 0.2 nA of the long-hold case. At release after 2 us the
+reset level is still 1.8 to 4 mV high and the common mode sits at 0.46 to
+0.49 uA against 0.51 to 0.53 uA settled, so the half's start lag grows by
+11 to 30 ns and its ramp time constant by 0.4 to 0.65%.
+
+*Fix.* Open for the controller. Its reset hold after each half is raised to
+6 us with the logic work. The series-resistor residual of design review F7
+is below 0.03% in every case that was run.

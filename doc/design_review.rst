@@ -423,6 +423,15 @@ mirrors, the DAC and the common-mode feedback (the plan changes document).
        takes up the time constant.
      - every tile row on the extracted cells; the block rows of the four
        drawn cells.
+   * - E13
+     - At the eight crossed corners on the drawn cells no row was missed,
+       but the loss came to -0.018 and 0.018 at ss 1.98 V, 0 C and ff
+       1.62 V, 85 C, and after a -2 FS overload at ff_hot the starved +
+       input fell 6 mV below its loop source (design notes 62, 63).
+     - moderate
+     - Open. The tile recovers in 6.86 us at ff_hot. A higher source level
+       for the split pair would restore the margin.
+     - crossed-corner record (note 62); overload at every corner.
 
 6. Review of the second changed plan
 ====================================
@@ -479,8 +488,10 @@ and read no netlist of the project.
      - The DAC's follower line pg sits at 0.16 to 0.18 V at full scale at
        1.62 V, 0 C (ss and sf), too low for a cascoded sink.
      - serious
-     - Open. A single wide sink in weak inversion is proposed.
-     - dac_settling and startup at the crossed corners.
+     - None needed. At 1.62 V and 0 C the cascode keeps 64 to 74 mV at full
+       scale, a unit loses about 1%, the DAC error stays at 0.043% or less
+       and the loop keeps 72.9 deg (design note 63).
+     - dac_settling and startup at ss_cold and at sf, 1.62 V, 0 C.
    * - F6
      - The threshold sigma from the PMOS 4/4 sense copies alone is 2.2% FS,
        3 sigma of 5.1% on the calibrated frequency.
@@ -491,8 +502,11 @@ and read no netlist of the project.
      - With the reset switches on the node side of R the reset residual
        reaches 0.21% of the summed count at high R and C, 85 C.
      - minor
-     - Open. Switches on the MIM plates or a longer reset.
-     - trial bench at the crossed passive corners.
+     - The plates differ by at most 0.23 mV at release. What moves the
+       count is the common state after a 2 us hold: the -50% half runs
+       0.20 to 0.60% long, and 0.03% after 6 us (design note 64). Open for
+       the controller's reset hold.
+     - trial bench at ff_hot and at tt with res and cap high, 85 C.
    * - F8
      - The series resistors add 0.37 nA of noise, which the budget lacks.
      - minor
