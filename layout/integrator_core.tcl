@@ -288,6 +288,20 @@ for {set r 0} {$r < $row_count} {incr r} {
     set rise_nets($r) [apart $rise_nets($r)]
 }
 
+# The reset line falls by the full supply at release, so its track and trunk
+# sit beside static nets, and vss shields the capr trunk as vdd shields capl.
+# With rst beside capr (5.4 fF, against 0.2 fF to capl) the release stepped
+# the right capacitor and the ramp fit showed an offset of about 1% FS.
+proc beside {items net anchor} {
+    set index [lsearch -exact $items $net]
+    if {$index < 0 || [lsearch -exact $items $anchor] < 0} {return $items}
+    set items [lreplace $items $index $index]
+    return [linsert $items [lsearch -exact $items $anchor] $net]
+}
+for {set r 0} {$r < $row_count} {incr r} {
+    set rise_nets($r) [beside $rise_nets($r) rst nb]
+}
+
 # ----------------------------------------------------------------------------
 # Start the cell
 # ----------------------------------------------------------------------------
@@ -429,6 +443,8 @@ foreach link $links {
     }
 }
 set trunk_nets [apart $trunk_nets]
+set trunk_nets [beside $trunk_nets rst nb]
+set trunk_nets [beside $trunk_nets vss capr]
 set x_trunks [expr {$ring_right + 1.5}]
 set index 0
 foreach net $trunk_nets {
