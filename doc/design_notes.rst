@@ -1409,8 +1409,9 @@ none    -0.021, -0.006, -0.024   43.9 deg at tt
 0.03 pF -0.007, 0.014, -0.012    50.7 deg
 ======= ======================== ==========================
 
-The drawn core also shows an offset of about 1% FS in the ramp fit at
-nominal (no mismatch), against 0.003% on the schematic. It is left open.
+The drawn core also showed an offset of about 1% FS in the ramp fit at
+nominal (no mismatch), against 0.003% on the schematic. Note 66 gives its
+cause and fix.
 
 57. Trial time over tau across the corners, attempts
 ====================================================
@@ -1725,3 +1726,96 @@ reset level is still 1.8 to 4 mV high and the common mode sits at 0.46 to
 *Fix.* Open for the controller. Its reset hold after each half is raised to
 6 us with the logic work. The series-resistor residual of design review F7
 is below 0.03% in every case that was run.
+
+65. Loss in the mismatch samples, attempts
+==========================================
+
+*Seen.* Over the 20 fixed-seed samples at tt the loss spread from -0.026
+to 0.016 on the schematic (standard deviation 0.0107, 4 outside +-0.02)
+and from -0.026 to 0.023 on the drawn cells (0.0153, 2 outside). A second
+draw of 20 samples on the drawn cells gave -0.033 to 0.024, so one draw
+moves the extremes by about 0.01.
+
+*Cause.* Each gate was shifted by 2 mV in turn in a ramp run of the
+schematic at tt, and each slope was weighted with the kit's threshold
+sigma (5.46 mV um for nfet_01v8_lvt, 3.36 for nfet_01v8, 5.86 for
+pfet_01v8). The table gives the shares at one sigma.
+
+.. list-table:: Loss shares of the device groups at tt, schematic.
+   :header-rows: 1
+
+   * - Group
+     - Share (1e-3)
+   * - Reset level chain (MIA, MIB, MPA, MPB, MR3, MR4, MB2, DAC XPX)
+     - 5.1
+   * - Output mirrors
+     - 2.7
+   * - M3, M4 and their twins
+     - 2.5
+   * - M1, M2, M5, M6 and their twins
+     - 1.7
+   * - DAC outputs XPL, XPR
+     - 1.1
+   * - Capacitor mirror M19 to M22
+     - 0.9
+   * - Input mirrors, common-mode feedback
+     - 0.95, 0.94
+   * - Linear total
+     - 6.9
+
+Twin devices move the loss the same way (M1 and M7 at +2 mV both give
+-0.0006), so the spread follows the common shift of each pair and a
+common-centroid placement cannot cancel it. The loss follows the common
+mode at the reset release. The replica and the reset buffer set the reset
+level open loop, while the common-mode feedback settles to its own
+setpoint, which the output mirrors, the common-mode feedback and the bias
+set, over several microseconds. Each half weights the correction current
+by its own level inside the fit window, and the fit reads that as loss.
+With MIA shifted by 2 mV the output common mode starts at 993 or 1101 nA
+against 1046 nA and is still moving at 7 us. With mismatch confined to
+the reset chain the 20 samples gave a deviation of 0.0053, as the linear
+shares predict. The other groups together gave 0.0085 against 0.0046, so
+they interact rather than add.
+
+*Attempts.* Ramp bench under ``signoff sim``, nominal at tt, ss_cold and
+ff_hot, and 20 samples at tt:
+
+=== ========================================= ======================= ===================================
+#   Change                                    Nominal loss            Samples (deviation, outside)
+=== ========================================= ======================= ===================================
+1   MIA, MIB 40/2, MPA, MPB 8/8 (schematic)   -0.016, -0.004, -0.018  -0.024 to 0.015 (0.0096, 5)
+2   As 1, M3, M4 and replicas doubled         -0.025, -0.022, -0.027  -0.030 to -0.001 (0.0075, 12)
+2   Same, drawn                               0.005, 0.025, 0.006     -0.008 to 0.042 (0.0134, 6)
+3   Reset line moved (note 66), drawn         -0.009, 0.013, -0.014   -0.024 to 0.022 (0.0143, 4)
+4   As 3 with the sizes of 1, drawn           -0.008, 0.014, -0.013   -0.036 to 0.023 (0.0159, 6)
+=== ========================================= ======================= ===================================
+
+Attempt 2 drawn also gave an offset sigma of 2.08% FS. Only attempt 3 is
+kept, because it removes a real asymmetry and leaves the other rows as
+they were (offset sigma 1.76% FS, least margins 52.1 and 81.5 deg at tt,
+noise 2.49 and 2.55 nA, power 37.4 uW).
+
+*Fix.* Open. Every sample inside +-0.015 needs a deviation near 0.005,
+which area on one group cannot give. A reset that releases the tile at the
+common-mode loop's own setpoint would remove the common-mode shares
+together, and larger M3 and M4 cut each half's level dependence by about
+35% but move the nominal loss, which would need the lead resistors
+recentred. Both change the plan.
+
+66. Reset edge on one capacitor of the drawn core
+=================================================
+
+*Seen.* The ramp fit of the drawn tile gave an offset of 1.05% FS at tt at
+nominal, against 0.002% on the schematic. Right after the release y
+stepped to about -8 nA in both ramps.
+
+*Cause.* The reset line ran beside the capr trunk (5.4 fF, against 0.16 fF
+to capl) and beside iln and irn (8.9 and 7.1 fF), so the 1.8 V release edge
+stepped the right capacitor alone. The core gave about 0.7% FS of the
+offset, the drawn mirrors the rest.
+
+*Fix.* The reset line runs between vdd and nb in the trunks and between d4r
+and nb in the second row, and a vss line shields the capr trunk as vdd
+shields capl. The offset is -0.19, -0.18 and -0.02% FS at tt, ss_cold and
+ff_hot (``signoff sim`` of the ramp bench on the drawn cells), and DRC and
+LVS of the core are clean at an unchanged area.

@@ -432,6 +432,15 @@ mirrors, the DAC and the common-mode feedback (the plan changes document).
      - Open. The tile recovers in 6.86 us at ff_hot. A higher source level
        for the split pair would restore the margin.
      - crossed-corner record (note 62); overload at every corner.
+   * - E14
+     - The loss over 20 mismatch samples spreads with a deviation of 0.011
+       to 0.016, because the reset level is set open loop while the
+       common-mode feedback settles to its own setpoint inside the fit
+       window. Half of the variance is in the reset level chain (note 65).
+     - serious
+     - Open after three recorded attempts. A reset that releases at the
+       common-mode loop's setpoint is the proposed change of plan.
+     - loss_mismatch (pending).
 
 6. Review of the second changed plan
 ====================================
