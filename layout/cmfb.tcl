@@ -12,6 +12,9 @@ set replica_w    2
 set replica_l    16
 set shift_w      4          ;# XMXB, two fingers
 set shift_l      1
+set level_w      0.42       ;# XMGX and XMSX, one finger each
+set level_l      16
+set copy_w       4          ;# XMPX
 set mirror_w     4          ;# reference units, one finger of two
 set mirror_l     8
 set dummy_l      1
@@ -292,9 +295,11 @@ set pair     [device nfet_01v8     $pair_w     $pair_l     2]
 set replica  [device nfet_01v8     $replica_w  $replica_l  2]
 set mirror   [device pfet_01v8     $mirror_w   $mirror_l   4]
 set shift    [device nfet_01v8_lvt $shift_w    $shift_l    2]
+set level    [device nfet_01v8     $level_w    $level_l    2]
 set nswitch  [device nfet_01v8     $switch_w   $switch_l   1]
 set ninvert  [device nfet_01v8     $inverter_w $switch_l   1]
 set pbias    [device pfet_01v8     $bias_w     $bias_l     1]
+set pcopy    [device pfet_01v8     $copy_w     $bias_l     1]
 set pswitch  [device pfet_01v8     $switch_w   $switch_l   1]
 set pinvert  [device pfet_01v8     $inverter_w $switch_l   1]
 
@@ -342,9 +347,9 @@ set ties [list [list vss $ring_right 0.5]]
 # ----------------------------------------------------------------------------
 # Switches
 # ----------------------------------------------------------------------------
-# XMXB, the replica's source, stands with the NMOS switches.
+# XMXB, the follower under the replica, stands with the NMOS switches.
 set switches {
-    nmos  shift    {kx vss kx}  kx
+    nmos  shift    {vdd kx vdd} kg
     nmos  ninvert  {rstb vss}   rst
     nmos  nswitch  {kl vdd}     rst
     nmos  nswitch  {kl cfl}     rstb
@@ -353,6 +358,8 @@ set switches {
     nmos  nswitch  {cfr kr}     rstb
     nmos  nswitch  {vdd kr}     rst
     pmos  pbias    {kb vdd}     ir
+    pmos  pcopy    {kg vdd}     ir
+    level level    {kg vss kx}  kg
     pmos  pinvert  {rstb vdd}   rst
     pmos  pswitch  {kl cfl}     rst
     pmos  pswitch  {cfl pl}     rst
@@ -374,7 +381,17 @@ proc switch_block {side base below above} {
 }
 
 set base [expr {$y + $block_gap}]
-set top [switch_block nmos $base {kx vss rstb kl vdd cfl pl pr cfr kr} {kx rst rstb}]
+set top [switch_block nmos $base {kx vss rstb kl vdd cfl pl pr cfr kr} {kg rst rstb}]
+set y [expr {$top + $ring_gap}]
+ring 0 $base $ring_right $y psd psc
+lappend ties [list vss $ring_right [expr {$base + 0.5}]]
+
+# ----------------------------------------------------------------------------
+# Level diode and sink
+# ----------------------------------------------------------------------------
+# XMGX and XMSX share one diffusion, so the sink copies the diode.
+set base [expr {$y + $block_gap}]
+set top [switch_block level $base {kg vss kx} {kg}]
 set y [expr {$top + $ring_gap}]
 ring 0 $base $ring_right $y psd psc
 lappend ties [list vss $ring_right [expr {$base + 0.5}]]
@@ -385,7 +402,7 @@ lappend ties [list vss $ring_right [expr {$base + 0.5}]]
 # The two mirror rows hold XMPL, XMPD, XMPE and XMPR in mirrored order, so
 # the copies share the centroid of the diode units.
 set base [expr {$y + $block_gap}]
-set top [switch_block pmos $base {kb vdd rstb kl cfl pl vss pr cfr kr} {ir rst rstb}]
+set top [switch_block pmos $base {kb kg vdd rstb kl cfl pl vss pr cfr kr} {ir rst rstb}]
 set y [expr {$top + $ring_gap + 0.3}]
 set mirror_pitch [expr {[reach_of $mirror] + 0.13 + $row_gap}]
 foreach nets {{pl vdd ir vdd pr} {pr vdd ir vdd pl}} {
@@ -410,7 +427,7 @@ foreach tie $ties {
 # Trunks
 # ----------------------------------------------------------------------------
 # Ports come first, in the schematic's order, then the inner nets.
-set trunks {vdd vss rst cms ir cfl cfr kb cs kl kr ml mr kx pl pr rstb}
+set trunks {vdd vss rst cms ir cfl cfr kb cs kl kr ml mr kx kg pl pr rstb}
 set trunk_x0 [expr {$ring_right + 2.0}]
 array set low {}
 array set high {}

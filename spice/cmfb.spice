@@ -30,13 +30,19 @@ XMCR kr  kb  mr  vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 p
 * ----------------------------------------------------------------------------
 * Split pair gate
 * ----------------------------------------------------------------------------
-* A stack replica puts cs about 0.44 V up, 0.2 V above the loop sources and
-* 0.26 V below the + inputs. A starved + input then stops above its loop
-* source, so the core cannot be discharged through M1 and M2 into the sink.
+* A stack replica on a level shifter puts cs 0.39 to 0.43 V up at rest. The
+* shifter copies the bias of the loop sources, a regular diode and a
+* low-threshold follower, so cs follows them over the corners. With a
+* low-threshold diode in place of the shifter, cs fell from 0.42 V at ss_cold
+* to 0.30 V at ff_hot, and there a starved + input came within 10 mV of its
+* loop source after a 2 FS overload.
 XMPB kb  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58        $ I_R/4
 XMKB kb  kb  mb  vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ pair replica, twice the pair's density
 XMMB mb  kb  kx  vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ pair replica
-XMXB kx  kx  vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ sets cs
+XMPX kg  ir  vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58        $ twice XMPB's width, into the level diode
+XMGX kg  kg  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ level diode
+XMSX kx  kg  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ copy of the diode, takes the replica's and the follower's current
+XMXB vdd kg  kx  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ follower, sets cs
 
 * ----------------------------------------------------------------------------
 * Reference injection
