@@ -1819,3 +1819,42 @@ and nb in the second row, and a vss line shields the capr trunk as vdd
 shields capl. The offset is -0.19, -0.18 and -0.02% FS at tt, ss_cold and
 ff_hot (``signoff sim`` of the ramp bench on the drawn cells), and DRC and
 LVS of the core are clean at an unchanged area.
+
+67. Split pair source over the corners
+======================================
+
+*Seen.* After a 2 FS overload the starved + input kept 27 and 18 mV above
+its loop source at tt, 130 and 115 mV at ss_cold, and 9 and -6 mV at
+ff_hot on the drawn cells (note 63). The split pair's source cs rested at
+0.374, 0.422 and 0.298 V.
+
+*Cause.* One low-threshold diode set cs, and its level moved by about
+0.12 V over the corners, mostly with temperature, while the loop source of
+a starved input sits near 0.36 V at every corner.
+
+*Attempts.* A scratch copy of the overload bench that saves the + inputs,
+the loop sources and cs, with each change under ``signoff sim``:
+
+=== ============================================ ========================= =========================
+#   Change                                       Margin (mV), tt/ss/ff     cs at rest (V)
+=== ============================================ ========================= =========================
+1   Narrower diode, 4, 2, 1 um (schematic)       46, 127, 1 at 4 um        0.423, 0.470, 0.351
+2   Level shifter, 6/1 follower (drawn)          27, 84, 37                0.391, 0.380, 0.423
+3   Level shifter, 8/1 follower (drawn)          34, 90, 44                0.401, 0.390, 0.433
+=== ============================================ ========================= =========================
+
+With a 1 um diode ff_hot reached 35 mV, but cs rose to 0.54 V at ss_cold
+and the cell's split row failed there (-2.01 nA). On the drawn cell the
+shifter's level sits about 24 mV below the schematic's, which attempt 3
+makes up with a wider follower.
+
+*Fix.* Attempt 3. A regular-threshold diode drives a low-threshold
+follower, as the core's gate level is built, so cs follows the loop
+sources. The overload recovery is 7.85, 9.55 and 6.89 us, the common-mode
+margin 81.4, 85.3 and 76.9 deg, the least regulator margin 52.0, 54.2 and
+50.1 deg, and the cell passes DRC, LVS and its split row (1.38, 1.32 and
+0.49 nA) at 5744 um2. The cost is headroom at ff_hot: at +-1 FS the lower
++ input sits 0.08 V above cs, against about 0.22 V before, so the stacked
+pair leaves saturation there. The offset of the ramp fit at ff_hot rose
+by 0.15% FS and the linearity at 75% from 0.040 to 0.048% FS. A flatter
+shifter or a wider pair would restore it, and it stays open.

@@ -429,8 +429,10 @@ mirrors, the DAC and the common-mode feedback (the plan changes document).
        1.62 V, 85 C, and after a -2 FS overload at ff_hot the starved +
        input fell 6 mV below its loop source (design notes 62, 63).
      - moderate
-     - Open. The tile recovers in 6.86 us at ff_hot. A higher source level
-       for the split pair would restore the margin.
+     - The split pair's source is set by a level shifter that copies the
+       loop sources' bias. The starved input keeps 34, 90 and 44 mV at tt,
+       ss_cold and ff_hot, and the pair keeps only 0.08 V at +-1 FS at
+       ff_hot (note 67).
      - crossed-corner record (note 62); overload at every corner.
    * - E14
      - The loss over 20 mismatch samples spreads with a deviation of 0.011
