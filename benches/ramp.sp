@@ -5,8 +5,8 @@ ramp: open-loop ramps of the whole tile for tau, loss and offset
 .include ../spice/integrator_tile.spice
 .include stimulus.spice
 
-.param word=563 ib=0.55u xramp=0.25u
-.csparam xramp={xramp}
+.param word=563 ib=0.55u xramp=0.25u retune=1
+.csparam xramp={xramp} word_first={word} retune={retune}
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and logic
@@ -41,6 +41,29 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save i(Vop) i(Von)
+
+* ----------------------------------------------------------------------------
+* Word for 100 kHz
+* ----------------------------------------------------------------------------
+* The loss moves with the word, and the drawn tile calibrates 5 to 40% above
+* word 563, so the fit runs at the word that the slope of a first positive
+* ramp puts at 100 kHz. The fit then lands 3 to 4% below 100 kHz. The
+* calibration bench sets retune=0 to hold its own words.
+if retune > 0
+  tran 5n 7u
+  let y = i(Vop) - i(Von)
+  meas tran y_start find y at=4.5e-6
+  meas tran y_stop find y at=7e-6
+  let word_new = floor(word_first * xramp * 2.5e-6 / (y_stop - y_start) / 1.5915e-6 + 0.5)
+  set word_fit = "$&word_new"
+  echo "ramp_word = $word_fit"
+  alterparam word = $word_fit
+  reset
+end
+
+* ----------------------------------------------------------------------------
+* Ramps at that word
+* ----------------------------------------------------------------------------
 tran 5n 13u
 let y = i(Vop) - i(Von)
 let x_neg = -xramp

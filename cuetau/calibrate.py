@@ -104,7 +104,7 @@ def simulate(context, bench, name, settings):
 # ------------------------------------------------------------------------------
 
 def ramp_run(context, word):
-    folder, _ = simulate(context, "ramp", f"ramp_{word}", {"word": word})
+    folder, _ = simulate(context, "ramp", f"ramp_{word}", {"word": word, "retune": 0})
     wave = read_waveform(folder / "ramp.dat")
     keys = ("t_pos_start", "t_pos_stop", "t_neg_start", "t_neg_stop", "x_pos", "x_neg")
     par = read_parameters(folder / "ramp.par", keys)

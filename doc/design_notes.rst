@@ -1858,3 +1858,42 @@ margin 81.4, 85.3 and 76.9 deg, the least regulator margin 52.0, 54.2 and
 pair leaves saturation there. The offset of the ramp fit at ff_hot rose
 by 0.15% FS and the linearity at 75% from 0.040 to 0.048% FS. A flatter
 shifter or a wider pair would restore it, and it stays open.
+
+68. Loss at the calibrated word
+===============================
+
+*Seen.* The calibration bench fits a ramp at the word that it returns. On
+the drawn cells that fit gave a loss of -0.029, -0.031 and -0.021 at tt,
+ss_cold and ff_hot (words 660, 797 and 591, ``.ci/run`` of commit 17cb7a8),
+while the ramp bench, held at word 563, gave -0.009, 0.015 and -0.016 and
+met the loss row. The drawn tile runs at 87 kHz at word 563 at tt, because
+the extracted capacitor units hold about 8% more capacitance (note 54), so
+every calibrated word moved 5 to 40% above 563.
+
+*Cause.* The loss falls as the word rises. At tt the fit gave 0.043 at
+word 448, -0.009 at 563, -0.029 at 660 and -0.026 at 704, and at ss_cold
+0.063 at 448 and -0.031 at 797. The lead of the series resistors is a
+fixed R C, so it is a larger share of a shorter tau. The ten trial-count
+attempts of note 57 judged the loss at word 563, which is why the smaller
+resistors (attempts 2 and 3) were set aside there.
+
+*Fix.* The ramp bench first runs a positive ramp at word 563 and moves the
+word to the one that its slope puts at 100 kHz, so the loss rows are
+judged at the calibrated operating point of each corner and sample. The
+series resistors were cut from 45 to 24 kohm. Each value was run with the
+calibration bench at the three corners on the drawn cells:
+
+======= ============================= ============================
+R       loss at the returned word     ugf_self (kHz)
+======= ============================= ============================
+45 k    -0.029, -0.031, -0.021        94.5, 91.2, 98.9
+38 k    -0.024, -0.027, -0.017        96.4, 93.2, 100.3
+32 k    -0.018, -0.022, -0.013        98.2, 95.1, 101.7
+24 k    -0.010, -0.013, -0.006        100.7, 97.8, 103.6
+======= ============================= ============================
+
+With 24 kohm the ramp bench gives -0.006, -0.009 and -0.004 at 98.4, 97.4
+and 98.8 kHz, the calibration returns 660, 791 and 592 at 101.2, 102.1 and
+100.4 kHz, and the least regulator margin is 52.1, 54.3 and 50.2 deg.
+Lengths of 25, 33 and 34 um put a resistor end under a small capacitor's
+link, which the layout script refuses (note 59).

@@ -443,6 +443,16 @@ mirrors, the DAC and the common-mode feedback (the plan changes document).
      - Open after three recorded attempts. A reset that releases at the
        common-mode loop's setpoint is the proposed change of plan.
      - loss_mismatch (pending).
+   * - E15
+     - Every tile bench ran at word 563, where the drawn tile runs at
+       87 kHz at tt. At the words that the calibration returns the loss was
+       -0.029, -0.031 and -0.021, so the loss row passed while the
+       calibrated tile missed it (note 68).
+     - blocking
+     - The ramp bench moves to the word of 100 kHz before its fit, and the
+       series resistors are 24 kohm. The loss at the returned word is
+       -0.010, -0.013 and -0.006, and ugf_self 100.7, 97.8 and 103.6 kHz.
+     - loss and loss_mismatch at the word of 100 kHz; ugf_self.
 
 6. Review of the second changed plan
 ====================================

@@ -34,7 +34,7 @@ set level_length    1.0     ;# MG
 set cap_side        24.85   ;# one of four integration capacitors a side
 set comp_side       11.0    ;# regulator compensation, 0.25 pF
 set tune_side       3.8     ;# tuning input, 0.03 pF
-set res_length      45.0
+set res_length      24.0
 
 # ----------------------------------------------------------------------------
 # Drawing rules

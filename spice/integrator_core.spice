@@ -14,13 +14,14 @@
 * ----------------------------------------------------------------------------
 * Integration capacitors, 4 x 1.25 pF a side, with lead resistors
 * ----------------------------------------------------------------------------
-* The 45 kohm in series with each capacitor puts a zero at 0.7 MHz. In the
+* The 24 kohm in series with each capacitor puts a zero at 1.3 MHz. In the
 * log domain it advances the output by about R*C in a slow ramp and by
-* R*C^2/(C + 1.8 pF), about 0.17 us, in small signal. It cancels the lag of
-* the capacitor mirror after a reset release, which the loss fit saw, and
-* part of the loop's excess phase. R*C does not scale with the calibrated
-* tau, so it widens the trial's spread over the corners. The reset switches
-* act on capl, not on the plates.
+* R*C^2/(C + 1.8 pF), about 0.09 us, in small signal, which cancels most of
+* the capacitor mirror's lag after a reset release. R*C does not scale with
+* the calibrated tau, so a larger R widens the trial's spread over the
+* corners and pulls the loss negative at the calibrated word (45 kohm gave
+* -0.031 there at ss_cold). The reset switches act on capl, not on the
+* plates.
 XCL1 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCL2 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCL3 platel vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
@@ -29,8 +30,8 @@ XCR1 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCR2 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCR3 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
 XCR4 plater vss sky130_fd_pr__cap_mim_m3_1 w=24.85 l=24.85 mult=1
-XRL  capl platel vss sky130_fd_pr__res_high_po_0p35 l=45                $ 45 kohm
-XRR  capr plater vss sky130_fd_pr__res_high_po_0p35 l=45                $ twin
+XRL  capl platel vss sky130_fd_pr__res_high_po_0p35 l=24                $ 24 kohm
+XRR  capr plater vss sky130_fd_pr__res_high_po_0p35 l=24                $ twin
 
 * ----------------------------------------------------------------------------
 * Regulator compensation
