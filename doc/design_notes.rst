@@ -1897,3 +1897,100 @@ and 98.8 kHz, the calibration returns 660, 791 and 592 at 101.2, 102.1 and
 100.4 kHz, and the least regulator margin is 52.1, 54.3 and 50.2 deg.
 Lengths of 25, 33 and 34 um put a resistor end under a small capacitor's
 link, which the layout script refuses (note 59).
+
+69. Crossed corners with the 24 kohm resistors
+==============================================
+
+The crossings of note 62 were run again on the cells of commit e415cc3
+(24 kohm resistors, the split pair's level shifter, the reset line moved),
+with the same scratch configuration. The ramp bench now fits at the word
+that it moves to for 100 kHz, so the table gives that word and the loss
+there. The other benches ran at word 563.
+
+.. list-table:: Crossed corners, drawn cells (commit e415cc3).
+   :header-rows: 1
+
+   * - Corner
+     - tau ratio at 563
+     - Word
+     - Loss
+     - Threshold +/- (% FS)
+     - Start-up (us)
+     - DAC error (%)
+     - Margins (deg)
+   * - ss, 1.98 V, 0 C
+     - 1.037
+     - 594
+     - -0.003
+     - 90.89 / 90.88
+     - 0.39
+     - 0.004
+     - 52.5, 78.9
+   * - ff, 1.62 V, 85 C
+     - 0.997
+     - 708
+     - -0.011
+     - 89.28 / 89.30
+     - 1.13
+     - 0.012
+     - 51.6, 81.3
+   * - sf, 1.8 V, 27 C
+     - 1.037
+     - 637
+     - -0.009
+     - 89.95 / 89.96
+     - 0.42
+     - 0.013
+     - 51.8, 80.8
+   * - fs, 1.8 V, 27 C
+     - 1.043
+     - 639
+     - -0.002
+     - 90.24 / 90.26
+     - 0.46
+     - 0.003
+     - 52.3, 80.3
+   * - tt, res and cap high
+     - 1.126
+     - 693
+     - -0.018
+     - 90.10 / 90.09
+     - 0.46
+     - 0.006
+     - 53.0, 81.7
+   * - tt, res and cap low
+     - 0.959
+     - 586
+     - 0.009
+     - 90.11 / 90.10
+     - 0.42
+     - 0.005
+     - 51.3, 79.3
+   * - ss, 1.62 V, 0 C, res and cap low
+     - 1.103
+     - 632
+     - 0.018
+     - 89.67 / 89.66
+     - 3.29
+     - 0.007
+     - 52.7, 82.3
+   * - ff, 1.98 V, 85 C, res and cap high
+     - 0.971
+     - 689
+     - -0.027
+     - 90.28 / 90.29
+     - 2.89
+     - 0.006
+     - 51.9, 78.7
+
+*Seen.* The loss misses at ff, 1.98 V, 85 C with res and cap high
+(-0.027), and comes within 0.002 of its limit at tt with res and cap high
+and at ss, 1.62 V, 0 C with them low. Every other block works at every
+crossing.
+
+*Cause.* The lead of the series resistors is R C, which follows the
+passive corner, while the calibrated tau is fixed. With res and cap high
+and fast devices the lead is the largest share of tau (design review F1).
+
+*Fix.* Open. A lead that scales with the calibrated tau (design note 57,
+attempt 10) would remove the passive corner from the loss.

@@ -453,6 +453,13 @@ mirrors, the DAC and the common-mode feedback (the plan changes document).
        series resistors are 24 kohm. The loss at the returned word is
        -0.010, -0.013 and -0.006, and ugf_self 100.7, 97.8 and 103.6 kHz.
      - loss and loss_mismatch at the word of 100 kHz; ugf_self.
+   * - E16
+     - At the crossing ff, 1.98 V, 85 C with res and cap high the loss at
+       the word of 100 kHz is -0.027 (note 69).
+     - serious
+     - Open. The lead R C follows the passive corner while tau is held by
+       the calibration (F1).
+     - crossed-corner record (note 69).
 
 6. Review of the second changed plan
 ====================================

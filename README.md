@@ -41,41 +41,43 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.17 (word 653) | 100.48 (word 782) | 99.08 (word 586) | met |
-| Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.003 | 0.010 | 0.007 | met |
-| Loss g, open-loop ramp | -0.02 to 0.02 | -0.007 | 0.014 | -0.012 | met |
-| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.026 to 0.023, 2 outside | | | missed |
-| Input offset sigma, 20 samples (% FS) | 2 | 1.78 | | | met |
-| Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.49 (27 C), 2.55 (85 C) | | | missed |
-| Overflow threshold, positive (% FS) | 89 to 91 | 90.10 | 89.68 | 90.27 | met |
-| Overflow threshold, negative (% FS) | 89 to 91 | 90.09 | 89.67 | 90.27 | met |
-| Supply power (uW) | 50 | 37.5 | | | met |
-| Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 1.037 | | | met |
-| Final error of a 50% step in unity feedback (% FS) | 2 | 0.019 | 0.052 | 0.013 | met |
-| Least regulator phase margin (deg) | 45 | 52.1 | 54.1 | 50.6 | met |
-| Common-mode feedback phase margin (deg) | 45 | 81.5 | 85.3 | 77.5 | met |
-| Settling after power-up and reset release (us) | 20 | 2.59 | 1.13 | 6.33 | met |
-| Model against transistors, time to overflow (%) | 1 | 3.80 | 2.17 | 5.90 | missed |
+| Unity-gain frequency after calibration (kHz) | 95 to 105 | 101.20 (word 660) | 102.12 (word 791) | 100.41 (word 592) | met |
+| Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.003 | 0.003 | 0.008 | met |
+| Loss g, open-loop ramp at the word of 100 kHz | -0.02 to 0.02 | -0.006 | -0.009 | -0.004 | met |
+| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.005 to 0.027, 3 outside | | | missed |
+| Input offset sigma, 20 samples (% FS) | 2 | 1.56 | | | met |
+| Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.47 (27 C), 2.53 (85 C) | | | missed |
+| Overflow threshold, positive (% FS) | 89 to 91 | 90.11 | 89.68 | 90.28 | met |
+| Overflow threshold, negative (% FS) | 89 to 91 | 90.10 | 89.67 | 90.28 | met |
+| Supply power (uW) | 50 | 37.7 | | | met |
+| Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 1.040 | | | met |
+| Final error of a 50% step in unity feedback (% FS) | 2 | 0.018 | 0.053 | 0.002 | met |
+| Least regulator phase margin (deg) | 45 | 52.1 | 54.3 | 50.2 | met |
+| Common-mode feedback phase margin (deg) | 45 | 80.6 | 84.4 | 76.2 | met |
+| Settling after power-up and reset release (us) | 20 | 0.44 | 5.33 | 4.62 | met |
+| Model against transistors, time to overflow (%) | 1 | 3.58 | 1.66 | 5.60 | missed |
 | Controller bench and reset test, in sign-off | 0 | not a sign-off bench yet | | | open |
 | Controller flow, violations and slack | 0 | not built | | | open |
-| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.17 | 100.48 | 99.08 | met |
-| Stretch: linearity at 75% (% FS) | 0.5 | 0.021 | 0.022 | 0.040 | met |
-| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 95.9 | 92.8 | 100.3 | missed |
-| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | 4.34 | 2.65 | 3.93 | missed |
-| Excess phase of the loop gain at 100 kHz (deg, project row) | 10 | 18.2 | 17.5 | 19.6 | missed |
-| Overload recovery (us, project row) | 10 | 7.83 | 9.57 | 6.86 | met |
+| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 101.20 | 102.12 | 100.41 | missed at ss_cold |
+| Stretch: linearity at 75% (% FS) | 0.5 | 0.021 | 0.016 | 0.047 | met |
+| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 100.67 | 97.84 | 103.57 | met |
+| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | -3.39 | -5.15 | -1.83 | missed |
+| Excess phase of the loop gain at 100 kHz (deg, project row) | 10 | 21.1 | 21.1 | 22.2 | missed |
+| Overload recovery (us, project row) | 10 | 8.42 | 8.53 | 7.30 | met |
 | DAC settling after a word step (%, project row) | 0.2 | 0.005 | 0.008 | 0.005 | met |
-| Reset buffer margin (deg, project row) | 45 | 112.4 | 118.4 | 106.2 | met |
-| Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 10.1 (positive), 7.3 (negative) | | | missed |
+| Reset buffer margin (deg, project row) | 45 | 104.5 | 108.0 | 100.9 | met |
+| Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 16.1 (positive), 9.2 (negative) | | | missed |
 
-Every figure comes from `.ci/run` on a clean clone of commit 1b769cf with
-an empty HOME (SIGNOFF OPEN, 18.2 minutes on 8 cores, of which 1047 s for
-the tile's sign-off run). The commit after it changes only this file and
-the wording of the open items. The model row compares the positive
-halves; the negative halves gave 4.08,
-6.35 and 1.61%. The extracted devices carry no schematic names, so the
-noise bench's device-group shares are meaningful only with
-`signoff sim ... --schematic`.
+Every figure comes from `.ci/run` on a clean clone of commit e415cc3 with
+an empty HOME (SIGNOFF OPEN, 13.2 minutes on 8 cores, of which 739 s for
+the tile's sign-off run). The ramp bench moves from word 563 to the word
+that puts its first ramp at 100 kHz before it fits the loss (design note
+68), while the other tile benches run at word 563. The model row compares
+the positive halves; the negative halves gave 2.99, 1.42 and 3.72%. The
+frequency from the trial count is the unity-gain frequency at the returned
+word times the controller's count there (570, 549 and 591) over 573. The
+extracted devices carry no schematic names, so the noise bench's
+device-group shares are meaningful only with `signoff sim ... --schematic`.
 
 ## 2. Layout
 
@@ -87,10 +89,10 @@ corners (the same `.ci/run`, `signoff run signoff/CELL.toml`).
 
 | Cell | Area (um2) | Wiring (fF) | Block row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| integrator_core | 35248 | 2404 | time constant at 110 nA, 1.2 to 2.2 us | 1.58 | 1.76 | 1.52 |
+| integrator_core | 35248 | 2415 | time constant at 110 nA, 1.2 to 2.2 us | 1.58 | 1.76 | 1.52 |
 | input_mirror | 541 | 113 | copy error, at most 1% | 0.013 | 0.097 | 0.075 |
 | output_mirror | 745 | 116 | copy error, at most 1% | 0.40 | 0.80 | 0.32 |
-| cmfb | 5028 | 519 | split error, -2 to 2 nA | 1.28 | 1.46 | 0.96 |
+| cmfb | 5744 | 568 | split error, -2 to 2 nA | 1.38 | 1.32 | 0.49 |
 
 The core holds the two 5 pF capacitors as eight 1.25 pF units in a common
 centroid, with its twin devices split about a shared axis and dummies at
@@ -155,13 +157,12 @@ in `doc/operating_points.rst`.
 
 The open items are listed in `signoff/pending`, each with its figure and
 reason; continuous integration prints the list. The main ones are the loss
-over mismatch samples on the drawn cells, the overflow threshold's
-mismatch, the spread of a trial's time over the ramp time constant across
-the corners (the series resistors' corner, ten attempts in design note 57),
-the agreement of the model with the transistors, the controller's sign-off
-benches and flow, the output noise (the tuning devices alone give about
-1.7 nA), the open-loop rate near full scale and the loop's excess phase.
-The design review (`doc/design_review.rst`) lists every finding with the
-test or run that covers it, and the design notes
-(`doc/design_notes.rst`) record each failure and each attempt on a missed
-row.
+over mismatch samples, which follows the common mode at the reset release,
+the overflow threshold's mismatch, the agreement of the model with the
+transistors, the controller's sign-off benches and flow, the output noise
+(the tuning devices alone give about 1.7 nA), the open-loop rate near full
+scale, the loop's excess phase, and the tile benches that still run at
+word 563 instead of the calibrated word. The design review
+(`doc/design_review.rst`) lists every finding with the test or run that
+covers it, and the design notes (`doc/design_notes.rst`) record each
+failure and each attempt on a missed row.
