@@ -433,7 +433,7 @@ tt on scratch copies of the core unless said.
      - 7.3 to 8.6, with regulator margins of 19 to 46 deg, the common-mode
        loop lost at +-0.9 FS and about 8 nA more offset
    * - 3
-     - The committed core (capacitor mirror 100 um2, lead resistors,
+     - The committed core (capacitor mirror 100 um2, series resistors,
        0.1 pF on itl and itr)
      - 15.5 at tt, 15.2 at ss_cold, 16.5 at ff_hot (commit e45cf1e)
 
@@ -880,10 +880,10 @@ the fit reads as loss.
 *Fix.* The mirror keeps 100 um2, and a series resistor on each capacitor
 gives back the phase that the mirror costs (note 38).
 
-38. Lead resistors on the integration capacitors
+38. Series resistors on the integration capacitors
 ================================================
 
-*Seen.* Without a lead the ramp fit of the new core gave a loss of 0.040
+*Seen.* Without a series resistor the ramp fit of the new core gave a loss of 0.040
 at tt, 0.054 at ss_cold and 0.043 at ff_hot, and a half reached its flag
 1.91 tau after release at tt (scratch ramp and trial runs of the core of
 commit 74efae5 with the resistors removed).
@@ -892,8 +892,8 @@ commit 74efae5 with the resistors removed).
 release (note 37).
 
 *Fix.* A res_high_po resistor in series with each capacitor. In the log
-domain the output follows the capacitor node, which leads the plates by
-R i_C. Because i_C grows as the output falls, the phase lead is a constant time
+domain the output follows the capacitor node, which runs ahead of the plates by
+R i_C. Because i_C grows as the output falls, the phase advance is a constant time
 advance of R C for every state. The table gives the scratch runs that set
 R (ramp bench at each corner, trial bench at tt and ss_cold).
 
@@ -997,7 +997,7 @@ ff_hot (trial and ramp benches at each corner, commit e45cf1e). Before the
 common-mode and buffer changes of notes 35, 41 and 43 the same runs gave
 1.73, 1.68 and 1.81.
 
-*Cause.* The phase lead of the resistors and the lags of the output mirror and
+*Cause.* The phase advance of the resistors and the lags of the output mirror and
 the tuning loop scale differently from tau over the corners, so a fixed
 count offset can center the calibrated frequency at one corner only.
 
@@ -1422,7 +1422,7 @@ at tt, ss_cold and ff_hot, so ugf_self was 95.15, 92.10 and 99.09 kHz. On
 the drawn cells it is 95.9, 92.8 and 100.1 kHz (sign-off run of commit
 4ec8671).
 
-*Cause.* The series resistors give a lead of about R C, 0.32, 0.26 and
+*Cause.* The series resistors give an advance of about R C, 0.32, 0.26 and
 0.20 us at ss_cold, tt and ff_hot, because res_high_po and the MIM move by
 about 15% and 11% at their corners and together. That is about 0.074 of
 the 0.126 spread in trial time over tau. Without the resistors about 0.05
@@ -1458,7 +1458,7 @@ the spread, and the rate ratio rose to 13.6 to 22.4%.
 
 *Fix.* Open. The direction that brings the trial into line is attempt 10:
 no series resistors, a linear copy of the input into the outputs whose
-lead is a fixed share of tau, and a small output copy into the core inputs
+advance is a fixed share of tau, and a small output copy into the core inputs
 to cancel the loss. It adds elements to the signal path, so it needs a
 review of the changed plan, a real common-mode sink, and trial and
 calibration posts that accept the output step at release.
@@ -1799,7 +1799,7 @@ noise 2.49 and 2.55 nA, power 37.4 uW).
 which area on one group cannot give. A reset that releases the tile at the
 common-mode loop's own setpoint would remove the common-mode shares
 together, and larger M3 and M4 cut each half's level dependence by about
-35% but move the nominal loss, which would need the lead resistors
+35% but move the nominal loss, which would need the series resistors
 recentred. Both change the plan.
 
 66. Reset edge on one capacitor of the drawn core
@@ -1872,7 +1872,7 @@ every calibrated word moved 5 to 40% above 563.
 
 *Cause.* The loss falls as the word rises. At tt the fit gave 0.043 at
 word 448, -0.009 at 563, -0.029 at 660 and -0.026 at 704, and at ss_cold
-0.063 at 448 and -0.031 at 797. The lead of the series resistors is a
+0.063 at 448 and -0.031 at 797. The advance of the series resistors is a
 fixed R C, so it is a larger share of a shorter tau. The ten trial-count
 attempts of note 57 judged the loss at word 563, which is why the smaller
 resistors (attempts 2 and 3) were set aside there.
@@ -1988,9 +1988,9 @@ there. The other benches ran at word 563.
 and at ss, 1.62 V, 0 C with them low. Every other block works at every
 crossing.
 
-*Cause.* The lead of the series resistors is R C, which follows the
+*Cause.* The advance of the series resistors is R C, which follows the
 passive corner, while the calibrated tau is fixed. With res and cap high
-and fast devices the lead is the largest share of tau (design review F1).
+and fast devices the advance is the largest share of tau (design review F1).
 
-*Fix.* Open. A lead that scales with the calibrated tau (design note 57,
+*Fix.* Open. An advance that scales with the calibrated tau (design note 57,
 attempt 10) would remove the passive corner from the loss.

@@ -241,7 +241,7 @@ that is not fixed yet stands in the list of open items.
        does not cover, so a search on silicon returns a frequency 7% to 8%
        high, and the lag at word 512 differs from the one fitted at word 704.
      - blocking
-     - 0.1 pF on itl and itr and a lead resistor on each capacitor.
+     - 0.1 pF on itl and itr and a series resistor on each capacitor.
        Weakly inverted regulators locked the core (design note 40). A half
        now takes 1.72 to 1.80 ramp time constants.
      - trial bench and ugf_self at every corner; model_agreement.
@@ -328,7 +328,7 @@ mirrors, the DAC and the common-mode feedback (the plan changes document).
        114 kHz (design note 20).
      - blocking
      - One channel length in the loops, cascodes of W/L 25, a short output
-       mirror and lead resistors. A half now takes 1.75, 1.72 and 1.80 ramp
+       mirror and series resistors. A half now takes 1.75, 1.72 and 1.80 ramp
        time constants at tt, ss_cold and ff_hot (notes 38, 39, 42).
      - ugf_self and the trial bench at every corner.
    * - E2
@@ -358,7 +358,7 @@ mirrors, the DAC and the common-mode feedback (the plan changes document).
        capacitor mirror, whose time constant is 2 C_d5/C of tau whatever its
        size, needs 100 um2 for the offset (note 37).
      - serious
-     - Lead resistors, 0.1 pF on the tuning inputs, short output mirror.
+     - Series resistors, 0.1 pF on the tuning inputs, short output mirror.
        Now 15.5 deg at tt and 16.5 deg at ff_hot, three attempts recorded
        (note 21).
      - excess_phase (pending).
@@ -457,7 +457,7 @@ mirrors, the DAC and the common-mode feedback (the plan changes document).
      - At the crossing ff, 1.98 V, 85 C with res and cap high the loss at
        the word of 100 kHz is -0.027 (note 69).
      - serious
-     - Open. The lead R C follows the passive corner while tau is held by
+     - Open. The advance R C follows the passive corner while tau is held by
        the calibration (F1).
      - crossed-corner record (note 69).
 
@@ -487,7 +487,7 @@ and read no netlist of the project.
      - blocking
      - Open. The committed tile gives 1.72 to 1.80 (E1), inside 5% with D
        centered. The reviewer proposes a linear feed-forward of a copy of
-       the input into the output, whose lead scales with tau.
+       the input into the output, whose advance scales with tau.
      - ugf_self at every corner and at the crossed passive corners.
    * - F2
      - Read from the plan text, the split pair's gate sat near 0.44 V, which
@@ -507,7 +507,7 @@ and read no netlist of the project.
        cleared it but moved the trial rate ratio to +22 to +40%.
      - trial_rate_ratio; model_agreement.
    * - F4
-     - The phase lead is not a pure advance at large signal. The behavioural
+     - The phase advance is not a pure advance at large signal. The behavioural
        model gives a rate ratio of 1.05 to 1.16 from 0.2 to 0.9 FS.
      - serious
      - Open, as F1. The transistor trial gives 1.4 to 3.8%.
@@ -553,7 +553,7 @@ and read no netlist of the project.
        the loop-phase record (note 21).
      - excess_phase.
 
-The reviewer found no fault in the small-signal advance of the phase lead, the model's
+The reviewer found no fault in the small-signal advance of the series resistors, the model's
 flag delay over the word range, the offset budget (14.7 nA recomputed),
 the power (about 43 uW by its count, 37.7 uW simulated), the reset buffer,
 the tile-to-tile and core-output headroom (10 mV of margin at sf, 1.62 V,

@@ -12,7 +12,7 @@
 .subckt integrator_core vdd vss ib rst ilp iln irp irn itl itr itx yl yr
 
 * ----------------------------------------------------------------------------
-* Integration capacitors, 4 x 1.25 pF a side, with lead resistors
+* Integration capacitors, 4 x 1.25 pF a side, with series resistors
 * ----------------------------------------------------------------------------
 * The 24 kohm in series with each capacitor puts a zero at 1.3 MHz. In the
 * log domain it advances the output by about R*C in a slow ramp and by
