@@ -8,11 +8,16 @@
 // COUNT_OFFSET covers the sampling edge and the two synchroniser stages
 // (3 cycles) and the nominal flag delay, 24.8 ns at tt in the calibration
 // bench's trial at word 704, rounded to 2 cycles.
+//
+// The tuning current is zero for about 24 us after the supply ramp, so no
+// search begins within HOLDOFF_CYCLES of the release of rst_n. The reset is
+// held 6 us to let the reset level and the DAC settle before each half.
 module calibration_controller #(
-  parameter int RESET_CYCLES = 200,
-  parameter int TARGET       = 573,
-  parameter int TIMEOUT      = 2047,
-  parameter int COUNT_OFFSET = 5
+  parameter int HOLDOFF_CYCLES = 4096,
+  parameter int RESET_CYCLES   = 600,
+  parameter int TARGET         = 573,
+  parameter int TIMEOUT        = 2047,
+  parameter int COUNT_OFFSET   = 5
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -33,9 +38,10 @@ module calibration_controller #(
   // Widths and state
   // ---------------------------------------------------------------------------
 
-  localparam int HOLD_BITS  = $clog2(RESET_CYCLES + 1);
-  localparam int CYCLE_BITS = $clog2(TIMEOUT + COUNT_OFFSET + 1);
-  localparam int COUNT_BITS = $clog2(TIMEOUT + 1);
+  localparam int HOLDOFF_BITS = $clog2(HOLDOFF_CYCLES + 1);
+  localparam int HOLD_BITS    = $clog2(RESET_CYCLES + 1);
+  localparam int CYCLE_BITS   = $clog2(TIMEOUT + COUNT_OFFSET + 1);
+  localparam int COUNT_BITS   = $clog2(TIMEOUT + 1);
 
   localparam logic [9:0] MIDSCALE = 10'd512;
 
@@ -45,36 +51,67 @@ module calibration_controller #(
     COUNT
   } state_t;
 
-  state_t                state;
-  logic                  negative_half;
-  logic [9:0]            probe;
-  logic [HOLD_BITS-1:0]  hold;
-  logic [CYCLE_BITS-1:0] cycles;
-  logic [COUNT_BITS-1:0] count_pos;
-  logic [COUNT_BITS-1:0] count_neg;
-  logic                  start_q;
-  logic [1:0]            pos_sync;
-  logic [1:0]            neg_sync;
+  state_t                  state;
+  logic                    negative_half;
+  logic                    retried;
+  logic [9:0]              probe;
+  logic [HOLD_BITS-1:0]    hold;
+  logic [CYCLE_BITS-1:0]   cycles;
+  logic [COUNT_BITS-1:0]   count_pos;
+  logic [COUNT_BITS-1:0]   count_neg;
+  logic [HOLDOFF_BITS-1:0] holdoff;
+  logic                    start_pending;
+  logic [1:0]              start_sync;
+  logic                    start_q;
+  logic [1:0]              pos_sync;
+  logic [1:0]              neg_sync;
 
   // ---------------------------------------------------------------------------
-  // Flag synchronisers and start edge
+  // Flag and start synchronisers, start edge
   // ---------------------------------------------------------------------------
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pos_sync <= 2'b00;
-      neg_sync <= 2'b00;
-      start_q  <= 1'b0;
+      pos_sync   <= 2'b00;
+      neg_sync   <= 2'b00;
+      start_sync <= 2'b00;
+      start_q    <= 1'b0;
     end else begin
-      pos_sync <= {pos_sync[0], ovf_pos};
-      neg_sync <= {neg_sync[0], ovf_neg};
-      start_q  <= start;
+      pos_sync   <= {pos_sync[0], ovf_pos};
+      neg_sync   <= {neg_sync[0], ovf_neg};
+      start_sync <= {start_sync[0], start};
+      start_q    <= start_sync[1];
     end
   end
 
-  wire start_edge = start && !start_q;
+  wire start_edge = start_sync[1] && !start_q;
   wire pos_seen   = pos_sync[1];
   wire neg_seen   = neg_sync[1];
+
+  // ---------------------------------------------------------------------------
+  // Start hold-off after rst_n
+  // ---------------------------------------------------------------------------
+
+  wire ready = holdoff == '0;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      holdoff <= HOLDOFF_BITS'(HOLDOFF_CYCLES);
+    else if (!ready)
+      holdoff <= holdoff - 1'b1;
+  end
+
+  // A start edge inside the hold-off is kept and served when it ends
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      start_pending <= 1'b0;
+    else if (ready)
+      start_pending <= 1'b0;
+    else if (start_edge)
+      start_pending <= 1'b1;
+  end
+
+  wire begin_search = ready && (start_edge || start_pending);
 
   // ---------------------------------------------------------------------------
   // Half-trial measurement
@@ -94,6 +131,10 @@ module calibration_controller #(
   wire                keep      = total > (COUNT_BITS + 1)'(TARGET);
   wire [9:0]          kept_word = keep ? word : (word & ~probe);
 
+  // Only the first trial is retried, and only once in a search
+  wire first_trial = probe == MIDSCALE;
+  wire retry       = timed_out && !right_flag && first_trial && !retried;
+
   // ---------------------------------------------------------------------------
   // Search sequencer
   // ---------------------------------------------------------------------------
@@ -102,6 +143,7 @@ module calibration_controller #(
     if (!rst_n) begin
       state         <= IDLE;
       negative_half <= 1'b0;
+      retried       <= 1'b0;
       probe         <= MIDSCALE;
       hold          <= '0;
       cycles        <= '0;
@@ -120,13 +162,14 @@ module calibration_controller #(
         // Tile follows run between searches
         IDLE: begin
           tile_reset <= !run;
-          if (start_edge) begin
+          if (begin_search) begin
             word          <= MIDSCALE;
             probe         <= MIDSCALE;
             busy          <= 1'b1;
             done          <= 1'b0;
             error         <= 1'b0;
             negative_half <= 1'b0;
+            retried       <= 1'b0;
             step_pos      <= 1'b1;
             tile_reset    <= 1'b1;
             hold          <= HOLD_BITS'(RESET_CYCLES - 1);
@@ -147,7 +190,16 @@ module calibration_controller #(
 
         // Tile integrating until its flag is seen
         COUNT: begin
-          if (wrong_flag || (timed_out && !right_flag)) begin
+          if (retry && !wrong_flag) begin
+            // Repeat the whole trial at midscale from the positive half
+            retried       <= 1'b1;
+            negative_half <= 1'b0;
+            step_pos      <= 1'b1;
+            step_neg      <= 1'b0;
+            tile_reset    <= 1'b1;
+            hold          <= HOLD_BITS'(RESET_CYCLES - 1);
+            state         <= HOLD;
+          end else if (wrong_flag || (timed_out && !right_flag)) begin
             // Stop with the failed trial word on the DAC. It is the centre
             // of the interval still open, and midscale when the first trial
             // fails.

@@ -13,15 +13,19 @@ module calibration_tb;
   // Bench constants
   // ---------------------------------------------------------------------------
 
-  localparam int  RESET_CYCLES = 200;
-  localparam int  TARGET       = 573;
-  localparam int  TIMEOUT      = 2047;
-  localparam int  COUNT_OFFSET = 3;
-  localparam real PERIOD       = 10e-9;
-  localparam real STEP_DRIVE   = 0.5e-6;
-  localparam real K_NOMINAL    = 1.68e-13;
-  localparam real FULL_SCALE   = 1e-6;
-  localparam int  SEARCH_LIMIT = 10 * 2 * (RESET_CYCLES + TIMEOUT + COUNT_OFFSET + 8) + 16;
+  localparam int  HOLDOFF_CYCLES = 4096;
+  localparam int  RESET_CYCLES   = 600;
+  localparam int  TARGET         = 573;
+  localparam int  TIMEOUT        = 2047;
+  localparam int  COUNT_OFFSET   = 3;
+  localparam real PERIOD         = 10e-9;
+  localparam real STEP_DRIVE     = 0.5e-6;
+  localparam real K_NOMINAL      = 1.68e-13;
+  localparam real FULL_SCALE     = 1e-6;
+  localparam int  SUPPLY_LAG     = 2400;
+
+  // Ten bits and one retried first trial
+  localparam int  SEARCH_LIMIT   = 11 * 2 * (RESET_CYCLES + TIMEOUT + COUNT_OFFSET + 8) + 16;
 
   // ---------------------------------------------------------------------------
   // Controller, tile model and step driver
@@ -47,10 +51,11 @@ module calibration_tb;
   always #5 clk = ~clk;
 
   calibration_controller #(
-    .RESET_CYCLES (RESET_CYCLES),
-    .TARGET       (TARGET),
-    .TIMEOUT      (TIMEOUT),
-    .COUNT_OFFSET (COUNT_OFFSET)
+    .HOLDOFF_CYCLES (HOLDOFF_CYCLES),
+    .RESET_CYCLES   (RESET_CYCLES),
+    .TARGET         (TARGET),
+    .TIMEOUT        (TIMEOUT),
+    .COUNT_OFFSET   (COUNT_OFFSET)
   ) dut (
     .clk        (clk),
     .rst_n      (rst_n),
@@ -120,15 +125,32 @@ module calibration_tb;
   endtask
 
   task automatic load_model();
-    tile.k_tau      = k_tau;
-    tile.i_lsb      = i_lsb;
-    tile.i_zero     = i_zero;
-    tile.offset     = offset;
-    tile.loss       = loss;
-    tile.th_pos     = th_pos;
-    tile.th_neg     = th_neg;
-    tile.flag_delay = flag_delay;
-    tile.y0         = y0;
+    tile.k_tau          = k_tau;
+    tile.i_lsb          = i_lsb;
+    tile.i_zero         = i_zero;
+    tile.offset         = offset;
+    tile.loss           = loss;
+    tile.th_pos         = th_pos;
+    tile.th_neg         = th_neg;
+    tile.flag_delay_pos = flag_delay;
+    tile.flag_delay_neg = flag_delay;
+    tile.y0             = y0;
+  endtask
+
+  // Tuning current held at zero until a number of cycles after the release
+  // of rst_n. The monitor restores it, and every lag used here ends while
+  // the tile is in reset, where the model's rate has no effect.
+  real saved_lsb;
+  real saved_zero;
+  int  restore_at = -1;
+
+  task automatic tuning_current_late(input int lag);
+    saved_lsb  = i_lsb;
+    saved_zero = i_zero;
+    i_lsb      = 0.0;
+    i_zero     = 0.0;
+    restore_at = lag;
+    load_model();
   endtask
 
   // ---------------------------------------------------------------------------
@@ -208,13 +230,18 @@ module calibration_tb;
   endfunction
 
   // ---------------------------------------------------------------------------
-  // Sequence invariants
+  // Sequence invariants and half-trial outcomes
   // ---------------------------------------------------------------------------
 
   logic       last_step_pos = 1'b0;
   logic       last_step_neg = 1'b0;
   logic       last_reset    = 1'b1;
+  logic       last_busy     = 1'b0;
   int         held_cycles   = 0;
+  int         half_cycles   = 0;
+  int         since_reset   = 0;
+  int         began_at      = 0;
+  bit         retried       = 1'b0;
   logic [9:0] trial_word    = '0;
 
   // The bit under test is the lowest set bit of the trial word
@@ -229,8 +256,46 @@ module calibration_tb;
                     dut.count_pos, dut.count_neg, word));
   endtask
 
+  // A half ends on its own flag, the other flag or the time-out, and the
+  // closed form says which. Only the first time-out of the trial at 512 is
+  // retried.
+  task automatic check_half_end(input bit negative);
+    int    expected;
+    int    margin;
+    string half;
+    expected = predicted_count(trial_word, negative);
+    margin   = count_margin(trial_word, negative);
+    half     = $sformatf("word %0d %s half", trial_word, negative ? "negative" : "positive");
+    if (swap_flags) begin
+      check(error === 1'b1 && done === 1'b1 && busy === 1'b0,
+            {half, ": wrong flag raised error"});
+      check(half_cycles >= expected + COUNT_OFFSET - margin &&
+            half_cycles <= expected + COUNT_OFFSET + margin,
+            $sformatf("%s: wrong flag after %0d cycles, closed form %0d", half,
+                      half_cycles, expected + COUNT_OFFSET));
+    end else if (expected > TIMEOUT) begin
+      check(half_cycles == TIMEOUT + COUNT_OFFSET,
+            $sformatf("%s: timed out after %0d cycles", half, half_cycles));
+      if (trial_word == 10'd512 && !retried) begin
+        check(busy === 1'b1 && error === 1'b0 && tile_reset === 1'b1 &&
+              step_pos === 1'b1 && step_neg === 1'b0 && word === 10'd512,
+              {half, ": first time-out retried at 512"});
+        retried = 1'b1;
+      end else begin
+        check(error === 1'b1 && done === 1'b1 && busy === 1'b0 && word === trial_word,
+              {half, ": time-out raised error"});
+      end
+    end else begin
+      check(error === 1'b0, {half, ": error without a time-out or wrong flag"});
+      check_count(negative ? dut.count_neg : dut.count_pos, trial_word, negative);
+      if (negative)
+        check_decision();
+    end
+  endtask
+
   always @(negedge clk) begin
     if (rst_n === 1'b1) begin
+      since_reset++;
 
       // Step and reset order
       check(!(step_pos && step_neg), "both steps asserted");
@@ -239,6 +304,14 @@ module calibration_tb;
       if (!busy)
         check(!step_pos && !step_neg, "step asserted outside a search");
 
+      // Hold-off after rst_n
+      if (busy && !last_busy) begin
+        began_at = since_reset;
+        retried  = 1'b0;
+        check(since_reset > HOLDOFF_CYCLES,
+              $sformatf("search began %0d cycles after rst_n", since_reset));
+      end
+
       // Reset hold length
       if (busy && tile_reset && (step_pos || step_neg))
         held_cycles++;
@@ -246,34 +319,72 @@ module calibration_tb;
         check(held_cycles == RESET_CYCLES,
               $sformatf("tile held in reset %0d cycles", held_cycles));
         held_cycles = 0;
+        half_cycles = 0;
       end
 
       // Every completed half against the closed form, before the next
       // trial word is taken
-      if (!error && !step_pos && last_step_pos)
-        check_count(dut.count_pos, trial_word, 1'b0);
-      if (!error && !step_neg && last_step_neg) begin
-        check_count(dut.count_neg, trial_word, 1'b1);
-        check_decision();
+      if (last_busy && !last_reset && (last_step_pos || last_step_neg)) begin
+        half_cycles++;
+        if (tile_reset || !busy)
+          check_half_end(last_step_neg);
       end
       if (step_pos && !last_step_pos)
         trial_word = word;
+
+      // Late tuning current comes up
+      if (since_reset == restore_at) begin
+        check(tile_reset === 1'b1, "tuning current restored outside reset");
+        i_lsb      = saved_lsb;
+        i_zero     = saved_zero;
+        restore_at = -1;
+        load_model();
+      end
+    end else begin
+      since_reset = 0;
+      held_cycles = 0;
     end
     last_step_pos = step_pos;
     last_step_neg = step_neg;
     last_reset    = tile_reset;
+    last_busy     = busy;
   end
 
   // ---------------------------------------------------------------------------
   // Search runner
   // ---------------------------------------------------------------------------
 
-  // Cycles are counted from the edge that takes the start
+  // rst_n is released between edges to keep it clear of the monitor
+  task automatic power_up();
+    rst_n = 1'b0;
+    repeat (3) @(negedge clk);
+    check(tile_reset === 1'b1, "tile reset during rst_n");
+    check(word === 10'd512, "word 512 during rst_n");
+    check(busy === 1'b0 && done === 1'b0 && error === 1'b0,
+          "busy, done and error low during rst_n");
+    #2 rst_n = 1'b1;
+  endtask
+
+  task automatic wait_done(output bit finished);
+    int cycles;
+    cycles   = 0;
+    finished = 1'b0;
+    while (cycles < HOLDOFF_CYCLES + SEARCH_LIMIT && !finished) begin
+      @(negedge clk);
+      cycles++;
+      finished = (done === 1'b1);
+    end
+    check(finished, "search finished within its limit");
+  endtask
+
+  // Cycles are counted from the edge that takes the start, two cycles of
+  // synchroniser after the pulse
   task automatic search(output bit finished, output int cycles);
     @(negedge clk);
     start = 1'b1;
     @(negedge clk);
     start = 1'b0;
+    repeat (2) @(negedge clk);
     check(busy === 1'b1 && done === 1'b0 && error === 1'b0,
           "busy, done and error after start");
     cycles   = 0;
@@ -292,36 +403,50 @@ module calibration_tb;
     check(tile_reset === !run, {name, ": tile reset follows run"});
   endtask
 
-  task automatic run_case(input string name);
-    bit finished;
-    int cycles;
-    int best;
+  // The best word is taken after the search, once a late tuning current
+  // has come up
+  task automatic check_result(input string name, input bit finished, input bit expect_retry);
+    int    best;
+    string note;
     best = best_word();
-    search(finished, cycles);
-    $display("%-12s word %4d  best %4d  final counts %4d %4d  predicted %4d %4d",
+    note = retried ? "  retried" : "";
+    $display("%-12s word %4d  best %4d  final counts %4d %4d  predicted %4d %4d%s",
              name, word, best, dut.count_pos, dut.count_neg,
-             predicted_count(word | 10'd1, 1'b0), predicted_count(word | 10'd1, 1'b1));
+             predicted_count(word | 10'd1, 1'b0), predicted_count(word | 10'd1, 1'b1), note);
     check(finished && error === 1'b0, {name, ": search without error"});
+    check(retried == expect_retry,
+          $sformatf("%s: first trial retried %0d, expected %0d", name, retried, expect_retry));
     check(word >= best - 1 && word <= best + 1,
           $sformatf("%s: word %0d against best %0d", name, word, best));
     @(negedge clk);
     check_idle(name);
   endtask
 
-  task automatic run_failing_case(input string name, input int expected_cycles);
+  task automatic run_case(input string name);
     bit finished;
     int cycles;
     search(finished, cycles);
-    $display("%-12s word %4d  error %b  after %0d cycles", name, word, error, cycles);
+    check_result(name, finished, 1'b0);
+  endtask
+
+  task automatic run_failing_case(input string name, input int expected_cycles,
+                                  input logic [9:0] expected_word);
+    bit    finished;
+    int    cycles;
+    string note;
+    search(finished, cycles);
+    note = retried ? "  retried" : "";
+    $display("%-12s word %4d  error %b  after %0d cycles%s", name, word, error, cycles, note);
     check(finished && error === 1'b1, {name, ": error raised"});
     check(cycles >= expected_cycles - 1 && cycles <= expected_cycles + 1,
           $sformatf("%s: stopped after %0d cycles, expected %0d", name, cycles,
                     expected_cycles));
-    check(word === 10'd512, {name, ": word left at the failed trial"});
+    check(word === expected_word,
+          $sformatf("%s: word %0d left, failed trial %0d", name, word, expected_word));
     @(negedge clk);
     check_idle(name);
     repeat (RESET_CYCLES + 10) @(negedge clk);
-    check(word === 10'd512 && done === 1'b1 && error === 1'b1,
+    check(word === expected_word && done === 1'b1 && error === 1'b1,
           {name, ": search stays stopped"});
     check_idle(name);
   endtask
@@ -331,17 +456,19 @@ module calibration_tb;
   // ---------------------------------------------------------------------------
 
   initial begin
-    rst_n      = 1'b0;
+    bit finished;
+    int first_trial;
+    int retry_lag;
+
     start      = 1'b0;
     run        = 1'b0;
     swap_flags = 1'b0;
-    configure(K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
 
-    // Power-up
-    repeat (3) @(negedge clk);
-    check(tile_reset === 1'b1, "tile reset during rst_n");
-    check(word === 10'd512, "word 512 during rst_n");
-    rst_n = 1'b1;
+    // Power-up with the tuning current late by 24 us, as after the supply
+    // ramp, and a start inside the hold-off
+    configure(K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
+    tuning_current_late(SUPPLY_LAG);
+    power_up();
     repeat (3) @(negedge clk);
     check(word === 10'd512, "power-up: word 512");
     check(tile_reset === 1'b1, "power-up: tile reset while run is low");
@@ -355,8 +482,16 @@ module calibration_tb;
     repeat (2) @(negedge clk);
     check(tile_reset === 1'b1, "power-up: tile reset by run low");
 
-    // Parameter sets
-    run_case("nominal");
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    wait_done(finished);
+    check(began_at == HOLDOFF_CYCLES + 1,
+          $sformatf("hold-off: held start began %0d cycles after rst_n, expected %0d",
+                    began_at, HOLDOFF_CYCLES + 1));
+    check_result("first run", finished, 1'b0);
+
+    // Done held, tile follows run
     run = 1'b1;
     repeat (2) @(negedge clk);
     check_idle("run high after done");
@@ -365,6 +500,9 @@ module calibration_tb;
     repeat (2) @(negedge clk);
     check_idle("run low after done");
 
+    // Parameter sets
+    configure(K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
+    run_case("nominal");
     configure(0.8 * K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
     run_case("tau 0.8x");
     configure(1.4 * K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
@@ -388,18 +526,43 @@ module calibration_tb;
     run_case("combined");
     run = 1'b0;
 
-    // Timeouts and a wrong flag
+    // Tuning current later than the hold-off, so the first half times out,
+    // with start held high through the release of rst_n. The current comes
+    // up in the middle of the retry's reset hold.
+    configure(K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
+    retry_lag = HOLDOFF_CYCLES + 1 + RESET_CYCLES + TIMEOUT + COUNT_OFFSET + RESET_CYCLES / 2;
+    tuning_current_late(retry_lag);
+    start = 1'b1;
+    power_up();
+    repeat (20) @(negedge clk);
+    start = 1'b0;
+    wait_done(finished);
+    check(began_at == HOLDOFF_CYCLES + 1,
+          $sformatf("late current: search began %0d cycles after rst_n", began_at));
+    check_result("late current", finished, 1'b1);
+
+    // Time-outs and a wrong flag
     configure(10.0 * K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
-    run_failing_case("slow tile", RESET_CYCLES + TIMEOUT + COUNT_OFFSET);
+    run_failing_case("slow tile", 2 * (RESET_CYCLES + TIMEOUT + COUNT_OFFSET), 10'd512);
     configure(K_NOMINAL, STEP_DRIVE, 0.0, 0.9e-6, 0.9e-6, 20e-9);
-    run_failing_case("no negative", 2 * RESET_CYCLES + predicted_count(512, 1'b0)
-                                    + TIMEOUT + 2 * COUNT_OFFSET);
+    run_failing_case("no negative", 2 * (2 * RESET_CYCLES + predicted_count(512, 1'b0)
+                                         + TIMEOUT + 2 * COUNT_OFFSET), 10'd512);
     configure(K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
     swap_flags = 1'b1;
-    run_failing_case("wrong flag", RESET_CYCLES + predicted_count(512, 1'b0) + COUNT_OFFSET);
+    run_failing_case("wrong flag", RESET_CYCLES + predicted_count(512, 1'b0) + COUNT_OFFSET,
+                     10'd512);
     swap_flags = 1'b0;
 
+    // No tuning current below word 307, so the trial at 256 times out and
+    // is not retried
+    configure(0.3 * K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
+    i_zero = -60e-9;
+    load_model();
+    first_trial = 2 * RESET_CYCLES + predicted_sum(512) + 2 * COUNT_OFFSET;
+    run_failing_case("low words", first_trial + RESET_CYCLES + TIMEOUT + COUNT_OFFSET, 10'd256);
+
     // Recovery after an error
+    configure(K_NOMINAL, 0.0, 0.0, 0.9e-6, 0.9e-6, 20e-9);
     run_case("recovery");
 
     $display("failures = %0d", failures);
@@ -475,9 +638,9 @@ module reset_tb;
       sample();
     end
 
-    // Released with random inputs
+    // Released with random inputs, past the hold-off and into the search
     rst_n = 1'b1;
-    repeat (16) begin
+    repeat (dut.HOLDOFF_CYCLES + 4 * dut.RESET_CYCLES) begin
       {start, run, ovf_pos, ovf_neg} = $random(seed);
       @(negedge clk);
       sample();

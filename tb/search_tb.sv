@@ -8,8 +8,7 @@
 // The controller keeps its own parameters, as on the chip.
 module search_tb;
 
-  localparam real STEP_DRIVE   = 0.5e-6;
-  localparam int  SEARCH_LIMIT = 10 * 2 * (200 + 2047 + 32) + 16;
+  localparam real STEP_DRIVE = 0.5e-6;
 
   // ---------------------------------------------------------------------------
   // Controller, tile model and step driver
@@ -70,15 +69,19 @@ module search_tb;
   // ---------------------------------------------------------------------------
 
   int cycles;
+  int search_limit;
 
+  // The start falls inside the hold-off, so the search begins when the
+  // hold-off ends. The limit covers ten bits and one retried first trial.
   initial begin
+    search_limit = dut.HOLDOFF_CYCLES + 11 * 2 * (dut.RESET_CYCLES + dut.TIMEOUT + 32) + 16;
     rst_n = 1'b0;
     start = 1'b0;
     read_settings();
     $display("k_tau = %g  i_lsb = %g  i_zero = %g  offset = %g  loss = %g",
              tile.k_tau, tile.i_lsb, tile.i_zero, tile.offset, tile.loss);
-    $display("th_pos = %g  th_neg = %g  flag_delay = %g  y_sat = %g  y0 = %g",
-             tile.th_pos, tile.th_neg, tile.flag_delay, tile.y_sat, tile.y0);
+    $display("th_pos = %g  th_neg = %g  flag_delay = %g %g  y_sat = %g  y0 = %g",
+             tile.th_pos, tile.th_neg, tile.flag_delay_pos, tile.flag_delay_neg, tile.y_sat, tile.y0);
     $display("count_offset = %0d  target = %0d", dut.COUNT_OFFSET, dut.TARGET);
 
     repeat (3) @(negedge clk);
@@ -89,12 +92,12 @@ module search_tb;
     start = 1'b0;
 
     cycles = 0;
-    while (cycles < SEARCH_LIMIT && done !== 1'b1) begin
+    while (cycles < search_limit && done !== 1'b1) begin
       @(negedge clk);
       cycles++;
     end
     if (done !== 1'b1)
-      $fatal(1, "search did not finish within %0d cycles", SEARCH_LIMIT);
+      $fatal(1, "search did not finish within %0d cycles", search_limit);
 
     $display("word = %0d", word);
     $display("error = %0d", error);
