@@ -11,15 +11,23 @@ model_trial: calibration controller driving the transistor tile through one tria
 * ----------------------------------------------------------------------------
 * Supplies, bias and clock
 * ----------------------------------------------------------------------------
-* The controller holds the tile in reset for 10 us, as after power-up, and
-* the clock starts just before the search. The operating point at time zero
-* need not be the tile's working state, and the reset buffer needs about 4 us
-* to bring the capacitors back from the lowest one.
+* The controller holds the tile in reset for 10 us, as after power-up. The
+* operating point at time zero need not be the tile's working state, and the
+* reset buffer needs about 4 us to bring the capacitors back from the lowest
+* one. The start comes inside the wrapper's 16-cycle hold-off, so it is
+* served when the hold-off ends.
+*
+* The controller's clock is made in the digital domain. The tile leaves clk
+* unused and its pin is held low, as in every other bench, and an analog
+* clock with 0.5 ns edges made this run four times as long.
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclkd clkd 0 PULSE(0 {vdd} 9.00475u 0.5n 0.5n 4.5n 10n)
-Rclk  clkd clk 50
+Vclk  clk  0 0
+Vctl  ctl  0 1
+Aclk  ctl  d_clk clock
+.model clock d_osc(cntl_array=[0 2] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=0
++                  rise_delay=100p fall_delay=100p)
 Vrstn rst_n 0 PWL(0 0 10u 0 10.0005u {vdd})
 Vstrt start 0 PWL(0 0 10.1u 0 10.1005u {vdd} 10.3u {vdd} 10.3005u 0)
 Vrun  run   0 0
@@ -32,7 +40,7 @@ Vrun  run   0 0
 .model controller d_cosim simulation="ivlng" sim_args=["controller_cosim.vvp"] delay=20p
 .model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model to_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=1n t_fall=1n
-Ain  [rst_n start run ovf_pos ovf_neg clk] [d_rst_n d_start d_run d_pos d_neg d_clk] to_logic
+Ain  [rst_n start run ovf_pos ovf_neg] [d_rst_n d_start d_run d_pos d_neg] to_logic
 Actl [d_rst_n d_start d_run d_pos d_neg d_clk]
 +    [d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_reset d_step_pos d_step_neg d_busy d_done d_error]
 +    controller
@@ -67,7 +75,9 @@ xnextn vdd 0 loadn next_stage
 .control
 set num_threads=1
 save i(Vop) i(Von) v(ovf_pos) v(ovf_neg) v(tile_reset) v(w9) v(w8) v(w7) v(w6) v(w5) v(w4) v(w3) v(w2) v(w1) v(w0)
-tran 5n 25u
+* Steps of at most 2 ns keep ngspice from going back past an event that
+* Icarus has already taken, which it reports as a time reversal.
+tran 5n 33u 0 2n
 let half_vdd = vdd_value/2
 meas tran release_pos when v(tile_reset)=half_vdd fall=1 td=10u
 meas tran rise_pos    when v(ovf_pos)=half_vdd rise=1 td=10u

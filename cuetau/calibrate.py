@@ -8,19 +8,21 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from cuetau import measure, post
+from cuetau import measure, model_fit, post
 from cuetau.data import DataError, read_parameters, read_waveform
 from cuetau.measure import MeasurementError
 
 ROOT          = Path(__file__).resolve().parent.parent
 BUILD         = ROOT / "build" / "logic"
 CONTROLLER    = ROOT / "rtl" / "calibration_controller.sv"
-MODEL_WORDS   = (448, 704)      # two words bracket the calibrated range
-DELAY_WORD    = 704             # trial word for the flag delay
+MODEL_WORDS   = (459, 811)      # bracket midscale and the calibrated range, lower bits set
 I_LSB         = 200e-9 / 1024   # A, nominal DAC step
+TRIAL_DRIVE   = 0.5e-6          # A, differential trial step
+BLOCK_JOBS    = 2               # block runs at once, each ngspice run holds 0.8 GB
 NGSPICE_LIMIT = 1800            # s, one block run
 VVP_LIMIT     = 600             # s, one model run
 CLOCK_PERIOD  = 10e-9           # s, controller clock
@@ -117,19 +119,37 @@ def threshold_run(context):
     return post.overflow_bench(folder)
 
 
-def delay_run(context, word, thresholds):
-    folder, _ = simulate(context, "trial", f"trial_{word}", {"word": word})
+def dac_run(context):
+    folder, _ = simulate(context, "dac_law", "dac_law", {})
+    keys = [f"word_{word}" for word in [0] + [1 << k for k in range(10)]]
+    values = read_parameters(folder / "dac_law.par", keys)
+    return {int(key[5:]): value for key, value in values.items()}
+
+
+def trial_record(folder, thresholds):
+    """Both halves of a transistor trial, read for the model fit."""
     wave = read_waveform(folder / "trial.dat")
-    par = read_parameters(folder / "trial.par", ("t_release_pos", "t_release_neg", "vdd"))
-    return measure.flag_delays(wave.scale, wave.real("y"), wave.real("ovf_pos"), wave.real("ovf_neg"),
-                               par["t_release_pos"], par["t_release_neg"],
-                               thresholds["positive_pct"] * measure.FULL_SCALE / 100,
-                               thresholds["negative_pct"] * measure.FULL_SCALE / 100, par["vdd"])
+    keys = ("t_release_pos", "t_release_neg", "t_reset_pos", "t_reset_neg", "vdd")
+    par = read_parameters(folder / "trial.par", keys)
+    halves = {}
+    for name, sign, flag in (("pos", 1, "ovf_pos"), ("neg", -1, "ovf_neg")):
+        halves[name] = model_fit.trial_half(
+            wave.scale, wave.real("y"), wave.real(flag), par[f"t_release_{name}"], par[f"t_reset_{name}"],
+            sign, thresholds[f"{'positive' if sign > 0 else 'negative'}_pct"] * measure.FULL_SCALE / 100,
+            par["vdd"])
+    return halves
 
 
 def trial_run(context, word):
     folder, _ = simulate(context, "trial", f"trial_{word}", {"word": word})
     return post.trial_bench(folder)
+
+
+def in_parallel(jobs):
+    """Run {name: callable} side by side, each ngspice run in its own folder."""
+    with ThreadPoolExecutor(min(BLOCK_JOBS, len(jobs))) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs.items()}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def controller_parameters():
@@ -146,21 +166,24 @@ def controller_parameters():
 
 def model_parameters(context):
     """Model settings of this corner from transistor block runs."""
-    ramps = {word: ramp_run(context, word) for word in MODEL_WORDS}
-    thresholds = threshold_run(context)
-    delays = delay_run(context, DELAY_WORD, thresholds)
-    law = measure.tuning_law(MODEL_WORDS, [ramps[word]["tau_us"] * 1e-6 for word in MODEL_WORDS], I_LSB)
-    settings = {
-        "k_tau":      law["k_tau"],
-        "i_lsb":      I_LSB,
-        "i_zero":     law["i_zero"],
-        "offset":     sum(ramps[word]["offset_pct"] for word in MODEL_WORDS) / len(MODEL_WORDS) * measure.FULL_SCALE / 100,
-        "loss":       sum(ramps[word]["loss"] for word in MODEL_WORDS) / len(MODEL_WORDS),
-        "th_pos":     thresholds["positive_pct"] * measure.FULL_SCALE / 100,
-        "th_neg":     thresholds["negative_pct"] * measure.FULL_SCALE / 100,
-        "flag_delay": (delays["delay_pos_ns"] + delays["delay_neg_ns"]) / 2 * 1e-9,
-    }
-    return settings, delays
+    jobs = {"thresholds": lambda: threshold_run(context), "dac": lambda: dac_run(context)}
+    for word in MODEL_WORDS:
+        jobs[f"ramp_{word}"] = lambda word=word: ramp_run(context, word)
+        jobs[f"trial_{word}"] = lambda word=word: simulate(context, "trial", f"trial_{word}", {"word": word})[0]
+    blocks = in_parallel(jobs)
+    thresholds = blocks["thresholds"]
+    trials = {word: trial_record(blocks[f"trial_{word}"], thresholds) for word in MODEL_WORDS}
+
+    offset = sum(blocks[f"ramp_{word}"]["offset_pct"] for word in MODEL_WORDS) / len(MODEL_WORDS)
+    loss = sum(blocks[f"ramp_{word}"]["loss"] for word in MODEL_WORDS) / len(MODEL_WORDS)
+    settings, quality = model_fit.model_settings(
+        blocks["dac"], trials, offset * measure.FULL_SCALE / 100, loss,
+        (thresholds["positive_pct"] * measure.FULL_SCALE / 100,
+         thresholds["negative_pct"] * measure.FULL_SCALE / 100),
+        TRIAL_DRIVE, I_LSB)
+    report = {"model_fit_rms_ns": quality["fit_rms_ns"],
+              **{f"ramp_loss_{word}": blocks[f"ramp_{word}"]["loss"] for word in MODEL_WORDS}}
+    return settings, report
 
 
 # ------------------------------------------------------------------------------
@@ -192,17 +215,33 @@ def search(settings):
 # Benches
 # ------------------------------------------------------------------------------
 
+def model_report(settings):
+    """The model's settings in the units of the datasheet."""
+    nano = 1e9
+    midscale = 512 * settings["i_lsb"] * (1 + settings["bit_error9"]) + settings["i_zero"]
+    report = {"model_tau_512_us": 1e6 * settings["k_tau"] / midscale,
+              "model_i_zero_na": nano * settings["i_zero"], "model_offset_na": nano * settings["offset"],
+              "model_y0_na": nano * settings["y0"], "model_reset_gain": settings["reset_gain"],
+              "model_loss": settings["loss"]}
+    for name in ("pos", "neg"):
+        report.update({f"model_bend_{name}": settings[f"bend_{name}"],
+                       f"model_scale_{name}": settings[f"scale_{name}"],
+                       f"model_lag_{name}_ns": nano * settings[f"lag_{name}"],
+                       f"model_flag_delay_{name}_ns": nano * settings[f"flag_delay_{name}"],
+                       f"model_flag_slope_{name}_ns_us": 1e15 * settings[f"flag_slope_{name}"]})
+    return report
+
+
 def calibration(context):
-    settings, _ = model_parameters(context)
+    settings, report = model_parameters(context)
     word = search(settings)
-    confirm = ramp_run(context, word)
+    confirm, trial = in_parallel({"confirm": lambda: ramp_run(context, word),
+                                  "trial": lambda: trial_run(context, word)}).values()
     figures = {"ugf_khz": confirm["ugf_khz"], "word": word, "loss_at_word": confirm["loss"],
-               "model_k_tau": settings["k_tau"], "model_i_zero_na": settings["i_zero"] * 1e9,
-               "model_flag_delay_ns": settings["flag_delay"] * 1e9}
+               **model_report(settings), **report}
 
     # Frequency that the controller would settle on, from a transistor trial at the word
     controller = controller_parameters()
-    trial = trial_run(context, word)
     count = measure.controller_count((trial["time_pos_us"] * 1e-6, trial["time_neg_us"] * 1e-6),
                                      CLOCK_PERIOD, controller["COUNT_OFFSET"])
     figures.update({
@@ -216,7 +255,6 @@ def calibration(context):
 
 
 def model(context):
-    settings, delays = model_parameters(context)
     folder = write_deck(context, "model_trial", "model_trial", {})
     image = BUILD / "controller_cosim.vvp"
     if not image.exists():
@@ -224,15 +262,28 @@ def model(context):
     link = folder / image.name
     link.unlink(missing_ok=True)
     link.symlink_to(image)
-    run_ngspice(folder, "model_trial")
+
+    # The controller's trial on transistors needs no model settings, so it
+    # runs beside the block runs.
+    runs = in_parallel({"settings": lambda: model_parameters(context),
+                        "transistors": lambda: run_ngspice(folder, "model_trial")})
+    settings, report = runs["settings"]
+    lines = [f"{key} {value:.9g}" for key, value in settings.items()]
+    (context.folder / "model_settings.par").write_text("\n".join(lines) + "\n")
     trial = read_parameters(folder / "model_trial.par", ("time_pos", "time_neg", "word", "common_mode"))
     predicted = run_model("trial_tb", settings, (f"+word={int(trial['word'])}",))
-    error_pos = 100 * abs(float(predicted["time_pos_ns"]) * 1e-9 - trial["time_pos"]) / trial["time_pos"]
-    error_neg = 100 * abs(float(predicted["time_neg_ns"]) * 1e-9 - trial["time_neg"]) / trial["time_neg"]
-    return {"overflow_time_error_pct": error_pos, "overflow_time_error_neg_pct": error_neg,
-            "trial_time_pos_us": trial["time_pos"] * 1e6, "model_time_pos_us": float(predicted["time_pos_ns"]) * 1e-3,
-            "flag_delay_ns": (delays["delay_pos_ns"] + delays["delay_neg_ns"]) / 2,
-            "release_common_mode_ua": trial["common_mode"] * 1e6}
+    errors = {name: 100 * abs(float(predicted[f"time_{name}_ns"]) * 1e-9 - trial[f"time_{name}"])
+                    / trial[f"time_{name}"] for name in ("pos", "neg")}
+    return {"overflow_time_error_pct":     max(errors.values()),
+            "overflow_time_error_pos_pct": errors["pos"],
+            "overflow_time_error_neg_pct": errors["neg"],
+            "trial_word":                  trial["word"],
+            "trial_time_pos_us":           trial["time_pos"] * 1e6,
+            "trial_time_neg_us":           trial["time_neg"] * 1e6,
+            "model_time_pos_us":           float(predicted["time_pos_ns"]) * 1e-3,
+            "model_time_neg_us":           float(predicted["time_neg_ns"]) * 1e-3,
+            "release_common_mode_ua":      trial["common_mode"] * 1e6,
+            **model_report(settings), **report}
 
 
 BENCHES = {"calibration": calibration, "model": model}

@@ -190,7 +190,7 @@ def overflow_sweeps(up_y, up_flag, down_y, down_flag, vdd):
 
 
 # ------------------------------------------------------------------------------
-# Trial flag delay (calibration and model benches)
+# Level crossings
 # ------------------------------------------------------------------------------
 
 def first_crossing(time, values, level, after, rising):
@@ -206,29 +206,6 @@ def first_crossing(time, values, level, after, rising):
     index = index[0]
     fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
     return time[index - 1] + fraction * (time[index] - time[index - 1])
-
-
-def flag_delays(time, y, flag_pos, flag_neg, release_pos, release_neg, th_pos, th_neg, vdd):
-    """Delay from the static threshold crossing to each flag, in a two-half trial."""
-    require_positive(th_pos=th_pos, th_neg=th_neg, vdd=vdd)
-    time, y = check_record(time, y)
-    _, flag_pos = check_record(time, flag_pos)
-    _, flag_neg = check_record(time, flag_neg)
-    if not release_pos < release_neg:
-        raise MeasurementError("the negative half must follow the positive one")
-
-    cross_pos = first_crossing(time, y, th_pos, release_pos, rising=True)
-    rise_pos = first_crossing(time, flag_pos, vdd / 2, release_pos, rising=True)
-    cross_neg = first_crossing(time, y, -th_neg, release_neg, rising=False)
-    rise_neg = first_crossing(time, flag_neg, vdd / 2, release_neg, rising=True)
-    if not (rise_pos < release_neg and cross_pos < release_neg):
-        raise MeasurementError("the positive half did not overflow before the negative one began")
-    return {
-        "delay_pos_ns": 1e9 * (rise_pos - cross_pos),
-        "delay_neg_ns": 1e9 * (rise_neg - cross_neg),
-        "time_pos_us":  1e6 * (rise_pos - release_pos),
-        "time_neg_us":  1e6 * (rise_neg - release_neg),
-    }
 
 
 # ------------------------------------------------------------------------------
@@ -342,16 +319,16 @@ def self_calibrated(ugf_khz, count, target):
 # DAC law from two ramp fits (calibration and model benches)
 # ------------------------------------------------------------------------------
 
-def tuning_law(words, taus, i_lsb):
-    """k_tau and i_zero of tau = k_tau/(i_lsb*word + i_zero) through two points."""
-    if len(words) != 2 or len(taus) != 2 or words[0] == words[1]:
-        raise MeasurementError("the law needs two fits at two different words")
-    require_positive(tau_low=taus[0], tau_high=taus[1], i_lsb=i_lsb)
-    slope = (1 / taus[1] - 1 / taus[0]) / (words[1] - words[0])
+def tuning_law(currents, taus):
+    """k_tau and i_zero of tau = k_tau/(I + i_zero) through two tuning currents."""
+    if len(currents) != 2 or len(taus) != 2 or currents[0] == currents[1]:
+        raise MeasurementError("the law needs two fits at two different currents")
+    require_positive(tau_low=taus[0], tau_high=taus[1])
+    slope = (1 / taus[1] - 1 / taus[0]) / (currents[1] - currents[0])
     if slope <= 0:
-        raise MeasurementError("tau does not fall as the word rises")
-    k_tau = i_lsb / slope
-    return {"k_tau": k_tau, "i_zero": k_tau / taus[0] - i_lsb * words[0]}
+        raise MeasurementError("tau does not fall as the tuning current rises")
+    k_tau = 1 / slope
+    return {"k_tau": k_tau, "i_zero": k_tau / taus[0] - currents[0]}
 
 
 # ------------------------------------------------------------------------------

@@ -5,6 +5,16 @@
 
 `timescale 1ns/1ps
 
+// Law of the tile, for the half of the output that y lies in (h = pos for
+// y >= 0, neg below):
+//
+//   dy/dt = (x + e - g*y - q_h*y*|y|/FS) / (m_h * tau(word))
+//   tau(word) = k_tau / (i_lsb * sum_k word[k] * 2^k * (1 + bit_error[k]) + i_zero)
+//
+// y is clamped at +-y_sat. In reset y sits at y0 + reset_gain*x. After the
+// release y holds for lag_h and then follows the law. Each flag rises
+// flag_delay_h + flag_slope_h/(m_h*tau) after y crosses its static threshold;
+// a negative delay raises it ahead of the crossing.
 module integrator_model #(
   parameter real K_TAU      = 1.68e-13,
   parameter real I_LSB      = 200e-9 / 1024,
@@ -25,28 +35,36 @@ module integrator_model #(
   output logic       ovf_neg
 );
 
+  localparam real FULL_SCALE = 1e-6;     // A
+  localparam real STEP       = 5.0;      // ns
+  localparam real SECOND     = 1e9;      // time units per second
+
   // ---------------------------------------------------------------------------
   // Settings
   // ---------------------------------------------------------------------------
 
   // A testbench may overwrite these by hierarchical assignment before a run.
-  real k_tau      = K_TAU;
-  real i_lsb      = I_LSB;
-  real i_zero     = I_ZERO;
-  real offset     = OFFSET;
-  real loss       = LOSS;
-  real th_pos     = TH_POS;
-  real th_neg     = TH_NEG;
-  real flag_delay = FLAG_DELAY;
-  real y_sat      = Y_SAT;
-  real y0         = Y0;
-
-  // The state is advanced every 1 ns and at every input change with the
-  // exact solution for the held input, and threshold crossings are solved
-  // inside the step. The 1 ns step therefore sets only the resolution of y,
-  // not the accuracy of the time to overflow.
-  localparam real STEP   = 1.0;      // ns
-  localparam real SECOND = 1e9;      // time units per second
+  real k_tau           = K_TAU;
+  real i_lsb           = I_LSB;
+  real bit_error [10];
+  real i_zero          = I_ZERO;
+  real offset          = OFFSET;
+  real loss            = LOSS;
+  real bend_pos        = 0.0;
+  real bend_neg        = 0.0;
+  real scale_pos       = 1.0;
+  real scale_neg       = 1.0;
+  real lag_pos         = 0.0;
+  real lag_neg         = 0.0;
+  real th_pos          = TH_POS;
+  real th_neg          = TH_NEG;
+  real flag_delay_pos  = FLAG_DELAY;
+  real flag_delay_neg  = FLAG_DELAY;
+  real flag_slope_pos  = 0.0;
+  real flag_slope_neg  = 0.0;
+  real y_sat           = Y_SAT;
+  real y0              = Y0;
+  real reset_gain      = 0.0;
 
   // ---------------------------------------------------------------------------
   // State
@@ -56,145 +74,226 @@ module integrator_model #(
   logic       rst_held;
   logic [9:0] word_held;
   realtime    t_last;
-  logic       above_pos;
-  logic       above_neg;
-  int         pos_crossing;
-  int         neg_crossing;
+  realtime    t_release;
+  logic       armed_pos;
+  logic       armed_neg;
+  int         pos_ticket;
+  int         neg_ticket;
 
   initial begin
-    y            = 0.0;
-    x_held       = 0.0;
-    rst_held     = 1'b1;
-    word_held    = '0;
-    t_last       = 0.0;
-    above_pos    = 1'b0;
-    above_neg    = 1'b0;
-    pos_crossing = 0;
-    neg_crossing = 0;
-    ovf_pos      = 1'b0;
-    ovf_neg      = 1'b0;
+    for (int k = 0; k < 10; k++)
+      bit_error[k] = 0.0;
+    y          = 0.0;
+    x_held     = 0.0;
+    rst_held   = 1'b1;
+    word_held  = '0;
+    t_last     = 0.0;
+    t_release  = 0.0;
+    armed_pos  = 1'b0;
+    armed_neg  = 1'b0;
+    pos_ticket = 0;
+    neg_ticket = 0;
+    ovf_pos    = 1'b0;
+    ovf_neg    = 1'b0;
   end
 
   // ---------------------------------------------------------------------------
-  // Tile law dy/dt = (u - g*y) / tau with u = x + e
+  // Tuning law
   // ---------------------------------------------------------------------------
 
-  // 1/tau(word) = (I_LSB*word + I_ZERO) / K_TAU
+  function automatic real tuning_current(input logic [9:0] code);
+    real current;
+    current = i_zero;
+    for (int k = 0; k < 10; k++)
+      if (code[k])
+        current += i_lsb * (2.0 ** k) * (1.0 + bit_error[k]);
+    return current;
+  endfunction
+
+  // 1/tau in 1/s
   function automatic real rate(input logic [9:0] code);
-    return (i_lsb * code + i_zero) / k_tau;
+    return tuning_current(code) / k_tau;
   endfunction
 
-  // Exact solution over dt seconds for a constant drive u
-  function automatic real settle(input real y_start, input real u,
-                                 input real r, input real dt);
-    real y_inf;
-    if (loss == 0.0)
-      return y_start + u * r * dt;
-    y_inf = u / loss;
-    return y_inf + (y_start - y_inf) * $exp(-loss * r * dt);
+  // ---------------------------------------------------------------------------
+  // Rate law of each half
+  // ---------------------------------------------------------------------------
+
+  function automatic real slope(input real y_now, input real u, input real r);
+    if (y_now >= 0.0)
+      return (u - loss * y_now - bend_pos * y_now * y_now / FULL_SCALE) * r / scale_pos;
+    else
+      return (u - loss * y_now + bend_neg * y_now * y_now / FULL_SCALE) * r / scale_neg;
   endfunction
 
-  // Time in seconds for the same solution to go from y_start to level
-  function automatic real time_to(input real y_start, input real level,
-                                  input real u, input real r);
-    real y_inf;
-    if (loss == 0.0)
-      return (level - y_start) / (u * r);
-    y_inf = u / loss;
-    return $ln((y_start - y_inf) / (level - y_inf)) / (loss * r);
+  function automatic real clamp(input real value);
+    if (value >  y_sat) return  y_sat;
+    if (value < -y_sat) return -y_sat;
+    return value;
+  endfunction
+
+  // Fourth-order Runge-Kutta over dt seconds, in steps of at most 1 ns
+  function automatic real integrate(input real y_start, input real u, input real r,
+                                    input real dt);
+    real y_now;
+    real h;
+    real k1, k2, k3, k4;
+    int  steps;
+    y_now = y_start;
+    steps = $rtoi($ceil(dt * SECOND / STEP - 1e-9));
+    if (steps < 1)
+      steps = 1;
+    h = dt / steps;
+    repeat (steps) begin
+      k1    = slope(y_now, u, r);
+      k2    = slope(y_now + 0.5 * h * k1, u, r);
+      k3    = slope(y_now + 0.5 * h * k2, u, r);
+      k4    = slope(y_now + h * k3, u, r);
+      y_now = clamp(y_now + h / 6.0 * (k1 + 2.0 * k2 + 2.0 * k3 + k4));
+    end
+    return y_now;
+  endfunction
+
+  function automatic real flag_delay(input bit negative, input real r);
+    if (negative)
+      return flag_delay_neg + flag_slope_neg * r / scale_neg;
+    return flag_delay_pos + flag_slope_pos * r / scale_pos;
   endfunction
 
   // ---------------------------------------------------------------------------
   // Delayed flag rise
   // ---------------------------------------------------------------------------
 
-  // Each crossing schedules its own rise. A fall bumps the crossing number,
-  // which voids every rise still pending.
-  task automatic raise_pos_after(input real delay);
+  // Each arming schedules its own rise at an absolute time. Disarming bumps
+  // the ticket, which voids every rise still pending.
+  task automatic raise_pos_at(input realtime when);
     int ticket;
-    ticket = pos_crossing;
+    ticket = pos_ticket;
     fork
       begin
-        #((delay > 0.0 ? delay : 0.0) * SECOND);
-        if (pos_crossing == ticket && above_pos)
+        #(when > $realtime ? when - $realtime : 0.0);
+        if (pos_ticket == ticket && armed_pos)
           ovf_pos = 1'b1;
       end
     join_none
   endtask
 
-  task automatic raise_neg_after(input real delay);
+  task automatic raise_neg_at(input realtime when);
     int ticket;
-    ticket = neg_crossing;
+    ticket = neg_ticket;
     fork
       begin
-        #((delay > 0.0 ? delay : 0.0) * SECOND);
-        if (neg_crossing == ticket && above_neg)
+        #(when > $realtime ? when - $realtime : 0.0);
+        if (neg_ticket == ticket && armed_neg)
           ovf_neg = 1'b1;
       end
     join_none
+  endtask
+
+  // Crossing time of a level inside the last step, or ahead of it on the
+  // present slope, in time units
+  function automatic realtime crossing(input real y_before, input real y_after,
+                                       input real level, input realtime t_before,
+                                       input realtime t_after, input real rise);
+    if (y_before != y_after && (y_after - level) * (y_before - level) <= 0.0)
+      return t_before + (t_after - t_before) * (level - y_before) / (y_after - y_before);
+    if (rise == 0.0)
+      return t_after;
+    return t_after + (level - y_after) / rise * SECOND;
+  endfunction
+
+  // Arm a flag once its rise time, the crossing plus the delay, falls
+  // within the next step
+  task automatic check_flags(input real y_before, input realtime t_before,
+                             input real u, input real r);
+    realtime now;
+    real     rise;
+    real     delay;
+    realtime when;
+    now  = $realtime;
+    rise = rst_held ? 0.0 : slope(y, u, r);
+
+    if (!armed_pos && (y >= th_pos || rise > 0.0)) begin
+      delay = flag_delay(1'b0, r);
+      when  = crossing(y_before, y, th_pos, t_before, now, rise) + delay * SECOND;
+      if (y >= th_pos || when <= now + STEP) begin
+        armed_pos  = 1'b1;
+        pos_ticket = pos_ticket + 1;
+        raise_pos_at(when);
+      end
+    end
+
+    if (!armed_neg && (y <= -th_neg || rise < 0.0)) begin
+      delay = flag_delay(1'b1, r);
+      when  = crossing(y_before, y, -th_neg, t_before, now, rise) + delay * SECOND;
+      if (y <= -th_neg || when <= now + STEP) begin
+        armed_neg  = 1'b1;
+        neg_ticket = neg_ticket + 1;
+        raise_neg_at(when);
+      end
+    end
+  endtask
+
+  // A flag falls at once when y is back inside its threshold and not on its
+  // way out through it within the flag's lead
+  function automatic bit heading_out(input real level, input real rise, input real delay);
+    if (rise == 0.0 || (level - y) / rise < 0.0)
+      return 1'b0;
+    return (level - y) / rise * SECOND < -delay * SECOND + 2.0 * STEP;
+  endfunction
+
+  task automatic release_flags(input real u, input real r);
+    real rise;
+    rise = rst_held ? 0.0 : slope(y, u, r);
+    if (armed_pos && y < th_pos && !heading_out(th_pos, rise, flag_delay(1'b0, r))) begin
+      armed_pos  = 1'b0;
+      pos_ticket = pos_ticket + 1;
+      ovf_pos    = 1'b0;
+    end
+    if (armed_neg && y > -th_neg && !heading_out(-th_neg, rise, flag_delay(1'b1, r))) begin
+      armed_neg  = 1'b0;
+      neg_ticket = neg_ticket + 1;
+      ovf_neg    = 1'b0;
+    end
   endtask
 
   // ---------------------------------------------------------------------------
   // Advance to the present under the inputs held since the last update
   // ---------------------------------------------------------------------------
 
+  function automatic real drive();
+    return x_held + offset;
+  endfunction
+
+  function automatic real lag_of(input real y_now);
+    return y_now >= 0.0 ? lag_pos : lag_neg;
+  endfunction
+
   task automatic advance();
     realtime now;
-    real     dt;
-    real     u;
+    realtime from;
+    real     y_before;
     real     r;
-    real     y_next;
-    real     t_cross;
 
     now = $realtime;
-    dt  = (now - t_last) / SECOND;
-    if (dt <= 0.0)
+    if (now <= t_last)
       return;
+    y_before = y;
+    r        = rate(word_held);
 
-    // Integrate or hold the reset residual
-    u = x_held + offset;
-    r = rate(word_held);
-    if (rst_held)
-      y_next = y0;
-    else if (r > 0.0)
-      y_next = settle(y, u, r, dt);
-    else
-      y_next = y;
-    if (y_next >  y_sat) y_next =  y_sat;
-    if (y_next < -y_sat) y_next = -y_sat;
-
-    // Positive threshold, crossing time solved within the step
-    if (!above_pos && y_next >= th_pos) begin
-      above_pos    = 1'b1;
-      pos_crossing = pos_crossing + 1;
-      t_cross      = (y < th_pos && !rst_held) ? time_to(y, th_pos, u, r) : dt;
-      raise_pos_after(t_cross - dt + flag_delay);
+    // Reset holds y; after the release y waits out the start lag
+    if (rst_held) begin
+      y = clamp(y0 + reset_gain * x_held);
+    end else if (r > 0.0) begin
+      from = t_release + lag_of(drive()) * SECOND;
+      if (from < t_last)
+        from = t_last;
+      if (now > from)
+        y = integrate(y, drive(), r, (now - from) / SECOND);
     end
 
-    // Negative threshold
-    if (!above_neg && y_next <= -th_neg) begin
-      above_neg    = 1'b1;
-      neg_crossing = neg_crossing + 1;
-      t_cross      = (y > -th_neg && !rst_held) ? time_to(y, -th_neg, u, r) : dt;
-      raise_neg_after(t_cross - dt + flag_delay);
-    end
-
-    y      = y_next;
+    check_flags(y_before, t_last, drive(), r);
     t_last = now;
-  endtask
-
-  // Flags fall at once when y returns inside the thresholds
-  task automatic release_flags();
-    if (above_pos && y < th_pos) begin
-      above_pos    = 1'b0;
-      pos_crossing = pos_crossing + 1;
-      ovf_pos      = 1'b0;
-    end
-    if (above_neg && y > -th_neg) begin
-      above_neg    = 1'b0;
-      neg_crossing = neg_crossing + 1;
-      ovf_neg      = 1'b0;
-    end
   endtask
 
   // ---------------------------------------------------------------------------
@@ -203,18 +302,25 @@ module integrator_model #(
 
   always @(x, rst, word) begin
     advance();
+    if (rst_held && rst === 1'b0) begin
+      t_release = $realtime;
+
+      // A negative lag starts the ramp ahead of the release
+      if (lag_of(x + offset) < 0.0 && rate(word) > 0.0)
+        y = integrate(y, x + offset, rate(word), -lag_of(x + offset));
+    end
     x_held    = x;
     rst_held  = (rst !== 1'b0);
     word_held = word;
     if (rst_held)
-      y = y0;
-    release_flags();
+      y = clamp(y0 + reset_gain * x_held);
+    release_flags(drive(), rate(word_held));
   end
 
   always begin
     #(STEP);
     advance();
-    release_flags();
+    release_flags(drive(), rate(word_held));
   end
 
 endmodule

@@ -22,7 +22,12 @@ module controller_cosim (
   wire       done;
   wire       error;
 
-  calibration_controller core (
+  // The bench's supply is up from time zero and the tile sits in reset for
+  // 10 us before the start, so the hold-off that covers the DAC's start
+  // after a supply ramp is cut to 16 cycles here.
+  calibration_controller #(
+    .HOLDOFF_CYCLES (16)
+  ) core (
     .clk        (control[0]),
     .rst_n      (control[5]),
     .start      (control[4]),

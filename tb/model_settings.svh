@@ -16,14 +16,32 @@ task automatic take(input string name, inout real value);
 endtask
 
 task automatic read_settings();
-  take("k_tau",      tile.k_tau);
-  take("i_lsb",      tile.i_lsb);
-  take("i_zero",     tile.i_zero);
-  take("offset",     tile.offset);
-  take("loss",       tile.loss);
-  take("th_pos",     tile.th_pos);
-  take("th_neg",     tile.th_neg);
-  take("flag_delay", tile.flag_delay);
-  take("y_sat",      tile.y_sat);
-  take("y0",         tile.y0);
+  real value;
+  take("k_tau",          tile.k_tau);
+  take("i_lsb",          tile.i_lsb);
+  take("i_zero",         tile.i_zero);
+  take("offset",         tile.offset);
+  take("loss",           tile.loss);
+  take("bend_pos",       tile.bend_pos);
+  take("bend_neg",       tile.bend_neg);
+  take("scale_pos",      tile.scale_pos);
+  take("scale_neg",      tile.scale_neg);
+  take("lag_pos",        tile.lag_pos);
+  take("lag_neg",        tile.lag_neg);
+  take("th_pos",         tile.th_pos);
+  take("th_neg",         tile.th_neg);
+  take("flag_delay_pos", tile.flag_delay_pos);
+  take("flag_delay_neg", tile.flag_delay_neg);
+  take("flag_slope_pos", tile.flag_slope_pos);
+  take("flag_slope_neg", tile.flag_slope_neg);
+  take("y_sat",          tile.y_sat);
+  take("y0",             tile.y0);
+  take("reset_gain",     tile.reset_gain);
+
+  // Icarus cannot pass an array element to an inout argument
+  for (int k = 0; k < 10; k++) begin
+    value = tile.bit_error[k];
+    take($sformatf("bit_error%0d", k), value);
+    tile.bit_error[k] = value;
+  end
 endtask

@@ -453,59 +453,6 @@ def test_tian_rejects_nan():
 
 
 # ------------------------------------------------------------------------------
-# Trial flag delay
-# ------------------------------------------------------------------------------
-
-def trial_record(delay_pos=30e-9, delay_neg=50e-9, vdd=1.8):
-    time = np.linspace(0, 12e-6, 24001)
-    y = np.zeros_like(time)
-    rate = 0.5e-6 / TAU
-    positive = (time >= 1e-6) & (time < 6e-6)
-    negative = time >= 7e-6
-    y[positive] = rate * (time[positive] - 1e-6)
-    y[negative] = -rate * (time[negative] - 7e-6)
-    cross_pos = 1e-6 + 0.9e-6 / rate
-    cross_neg = 7e-6 + 0.88e-6 / rate
-    flag_pos = np.where((time > cross_pos + delay_pos) & (time < 6e-6), vdd, 0.0)
-    flag_neg = np.where(time > cross_neg + delay_neg, vdd, 0.0)
-    return time, y, flag_pos, flag_neg
-
-
-def test_flag_delays_known():
-    time, y, flag_pos, flag_neg = trial_record()
-    found = measure.flag_delays(time, y, flag_pos, flag_neg, 1e-6, 7e-6, 0.9e-6, 0.88e-6, 1.8)
-    assert found["delay_pos_ns"] == pytest.approx(30, abs=1)
-    assert found["delay_neg_ns"] == pytest.approx(50, abs=1)
-    assert found["time_pos_us"] == pytest.approx(1.8 * TAU * 1e6 + 0.03, abs=2e-3)
-
-
-def test_flag_delays_unequal_in_both_orders():
-    time, y, flag_pos, flag_neg = trial_record(delay_pos=60e-9, delay_neg=20e-9)
-    found = measure.flag_delays(time, y, flag_pos, flag_neg, 1e-6, 7e-6, 0.9e-6, 0.88e-6, 1.8)
-    assert found["delay_pos_ns"] == pytest.approx(60, abs=1)
-    assert found["delay_neg_ns"] == pytest.approx(20, abs=1)
-
-
-def test_flag_delays_swapped_flags_fail():
-    time, y, flag_pos, flag_neg = trial_record()
-    with pytest.raises(MeasurementError):
-        measure.flag_delays(time, y, flag_neg, flag_pos, 1e-6, 7e-6, 0.9e-6, 0.88e-6, 1.8)
-
-
-def test_flag_delays_inverted_output_fails():
-    time, y, flag_pos, flag_neg = trial_record()
-    with pytest.raises(MeasurementError):
-        measure.flag_delays(time, -y, flag_pos, flag_neg, 1e-6, 7e-6, 0.9e-6, 0.88e-6, 1.8)
-
-
-def test_flag_delays_nan_fails():
-    time, y, flag_pos, flag_neg = trial_record()
-    y[100] = np.nan
-    with pytest.raises(MeasurementError):
-        measure.flag_delays(time, y, flag_pos, flag_neg, 1e-6, 7e-6, 0.9e-6, 0.88e-6, 1.8)
-
-
-# ------------------------------------------------------------------------------
 # DAC law
 # ------------------------------------------------------------------------------
 
@@ -513,7 +460,7 @@ def test_tuning_law_known():
     k_tau, i_lsb, i_zero = 1.7e-13, 200e-9 / 1024, 3e-9
     words = (448, 704)
     taus = [k_tau / (i_lsb * word + i_zero) for word in words]
-    law = measure.tuning_law(words, taus, i_lsb)
+    law = measure.tuning_law([i_lsb * word for word in words], taus)
     assert law["k_tau"] == pytest.approx(k_tau, rel=1e-9)
     assert law["i_zero"] == pytest.approx(i_zero, rel=1e-6)
 
@@ -521,19 +468,19 @@ def test_tuning_law_known():
 def test_tuning_law_order_does_not_matter():
     k_tau, i_lsb = 2.0e-13, 200e-9 / 1024
     taus = [k_tau / (i_lsb * word) for word in (704, 448)]
-    law = measure.tuning_law((704, 448), taus, i_lsb)
+    law = measure.tuning_law((i_lsb * 704, i_lsb * 448), taus)
     assert law["k_tau"] == pytest.approx(k_tau, rel=1e-9)
     assert law["i_zero"] == pytest.approx(0, abs=1e-15)
 
 
 def test_tuning_law_rising_tau_fails():
     with pytest.raises(MeasurementError):
-        measure.tuning_law((448, 704), (1.5e-6, 2.0e-6), 200e-9 / 1024)
+        measure.tuning_law((87.5e-9, 137.5e-9), (1.5e-6, 2.0e-6))
 
 
 def test_tuning_law_one_word_fails():
     with pytest.raises(MeasurementError):
-        measure.tuning_law((448, 448), (2.0e-6, 1.5e-6), 200e-9 / 1024)
+        measure.tuning_law((87.5e-9, 87.5e-9), (2.0e-6, 1.5e-6))
 
 
 # ------------------------------------------------------------------------------
