@@ -5,12 +5,12 @@
 SHELL    := /bin/bash
 LOGIC    := build/logic
 IVERILOG := iverilog -g2012 -I tb
-BENCHES  := function ramp linearity noise overflow power stability startup trial loop overload dac_settling buffer calibration model
+BENCHES  := model calibration function ramp linearity noise overflow power stability startup trial loop overload dac_settling buffer logic flow
 
 CONTROLLER := rtl/calibration_controller.sv
 MODEL      := model/integrator_model.sv
 
-.PHONY: all logic layout layout-plots test check-logic typical signoff optable clean
+.PHONY: all logic layout layout-plots test check-logic typical signoff optable records record-range record-mismatch clean
 
 all: logic
 
@@ -64,10 +64,9 @@ test: logic
 	$(MAKE) --no-print-directory check-logic
 
 check-logic: logic
-	vvp -n $(LOGIC)/calibration_tb | tee $(LOGIC)/calibration_tb.log | tail -n 1
-	grep -qx 'failures = 0' $(LOGIC)/calibration_tb.log
-	vvp -n $(LOGIC)/reset_tb | tee $(LOGIC)/reset_tb.log | tail -n 1
-	grep -qx 'unknown_outputs = 0' $(LOGIC)/reset_tb.log
+	set -o pipefail; SIGNOFF_DIR=$(LOGIC)/bench tb/logic_bench.sh | tee $(LOGIC)/logic_bench.log
+	grep -qx 'failures = 0' $(LOGIC)/logic_bench.log
+	grep -qx 'unknown_outputs = 0' $(LOGIC)/logic_bench.log
 
 # ----------------------------------------------------------------------------
 # Benches at typical, and the whole sign-off
@@ -87,11 +86,43 @@ typical: logic layout
 signoff: logic layout
 	signoff run signoff/cuetau.toml
 
+.PHONY: flow
+flow:
+	bash flow/run.sh build/flow
+
+# ----------------------------------------------------------------------------
+# Records too long for CI
+# ----------------------------------------------------------------------------
+# Each writes its table under doc/records, failures included. signoff sim
+# exits 1 when a row is missed, which a record keeps; above 1 a run failed.
+records: record-range record-mismatch
+
+record-range: logic layout
+	signoff sim signoff/cuetau.toml model --corner tt,ss_cold,ff_hot -j 3 --out build/records/model; \
+	  test $$? -le 1
+	python3 -m cuetau.records range build/records/model
+
+record-mismatch: logic layout
+	signoff sim signoff/cuetau.toml calibration --corner tt --samples 20 -j 6 --out build/records/mismatch; \
+	  test $$? -le 1
+	python3 -m cuetau.records mismatch build/records/mismatch
+
 # ----------------------------------------------------------------------------
 # Generated documents
 # ----------------------------------------------------------------------------
 optable:
 	python3 -m cuetau.optable
+
+# The datasheet plots in doc/plots are generated and committed. Each remake
+# runs the function, trial and noise benches at tt, about a quarter of an hour
+# on three cores.
+.PHONY: plots plot-tools
+
+plot-tools:
+	python3 -m pip install matplotlib
+
+plots: plot-tools layout
+	python3 doc/plots/make_plots.py
 
 clean:
 	rm -rf build
