@@ -42,6 +42,7 @@ let offset_na = 1e9*(i(Vfp) - i(Vfn))
 echo "common_mode_ua = $&common_mode_ua"
 echo "output_offset_na = $&offset_na"
 noise v(sense) Ixp dec 20 1k 1meg 1
+wrdata noise_spectrum.dat noise1.onoise_spectrum
 setplot noise2
 let output_na = 1e3*onoise_total
 echo "output_na = $&output_na"
