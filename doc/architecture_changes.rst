@@ -101,9 +101,45 @@ needs about 1.0 to 1.2 V of gate-source voltage at these currents.
 
 The controller has the run input of the second review. Its count offset D
 is 5 cycles: 3 for the sampling edge and the synchroniser and 2 for the
-24.8 ns flag delay at tt. The model takes tau at words 448 and 704, offset
-and loss from the +-25% open-loop ramps, the thresholds from DC sweeps in
-unity feedback, and the flag delay from a +-50% trial at word 704.
+24.8 ns flag delay at tt.
+
+The sequence of the plan changed in three places, listed below.
+
+.. list-table:: Changes to the calibration sequence.
+   :header-rows: 1
+
+   * - Change
+     - Reason
+   * - No search begins within 4096 cycles (41 us) of the release of
+       rst_n. A start edge inside that hold-off is kept and served when it
+       ends.
+     - The tuning current is zero for about 24 us after the supply ramp
+       (design review C6).
+   * - The trial at midscale is repeated once when either of its halves
+       times out. A second time-out, a time-out at any other word or the
+       wrong flag stops the search with error.
+     - A first trial that starts while the tuning current is still coming
+       up would otherwise end the search.
+   * - Each half is held in reset for 600 cycles (6 us) with its step
+       applied, in place of 200.
+     - After a 2 us hold the -50% half ran 0.2 to 0.6% of the summed count
+       long (design note 64). A search takes at most 4096 + 11 x 2 x
+       (600 + 2047) cycles, 0.62 ms, and about 0.22 ms at a calibrated
+       corner.
+
+The model is characterised at the same corner by block runs on
+transistors, all made by the command bench that uses it:
+
+- the DAC's output current at word 0 and at each single-bit word, from
+  which every word's current is built;
+- the +-25% open-loop ramps at words 459 and 811 for the offset and loss;
+- the thresholds from slow ramps in unity feedback;
+- +-50% trials at words 459 and 811, which bracket midscale and every
+  calibrated word with their lower bits set. Each half's start lag, the
+  bend of its rate near full scale and its time constant at each word come
+  from a least-squares fit of its crossing times from 0.2 to 0.9 FS, and the
+  flag delay against the static threshold is taken linear in the ramp rate
+  between the two words.
 
 5. Known open points
 ====================

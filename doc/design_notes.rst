@@ -1994,3 +1994,73 @@ and fast devices the advance is the largest share of tau (design review F1).
 
 *Fix.* Open. An advance that scales with the calibrated tau (design note 57,
 attempt 10) would remove the passive corner from the loss.
+
+70. Model against transistors on time to overflow
+=================================================
+
+*Seen.* The model with tau from ramps at words 448 and 704, one flag delay
+from a trial at 704 and the mean ramp loss reached the flag of a +50% half
+3.58% early at tt, 1.66% at ss_cold and 5.60% at ff_hot against the
+transistor tile with the controller in d_cosim (clean-clone ``.ci/run`` of
+commit e415cc3).
+
+*Cause.* Three terms were missing or taken from the wrong run. At tt the
+transistor half holds about 60 ns after the release before it ramps, and
+its rate falls by 3 to 5% between 0.25 and 0.85 FS with the same shape at
+every word (trial bench at words 459, 704 and 811, scratch runs on the
+drawn cells). The ramp fit over a window 0.5 to 3 us after the release
+reads that start as loss at low words (0.057 at 459, 0.001 at 811) and
+trades it against tau, which put the ramp's tau at word 459 8% below the
+law through 704 and 811. The flag delay against the static threshold falls
+with the ramp rate, from +15 ns at word 459 to -22 ns at 811, so a single
+delay from word 704 was off at midscale.
+
+*Fix.* The model now takes its tau law and the start of each half from
++-50% trials at words 459 and 811 (architecture changes, section 4). For
+each half a least-squares fit of the crossing times from 0.2 to 0.9 FS
+gives the start lag, the bend of the rate near full scale and the time
+constant at both words, with the ramps' mean offset and loss held. The
+mean rate of the two halves gives k_tau and i_zero, the DAC law is built
+from its single-bit currents, and the flag delay is taken linear in the
+ramp rate. Fitted on 459 and 811 and run at word 704, the model reached
+both flags within 0.16% of the transistor trial (scratch runs at tt). With
+the controller in d_cosim at word 512 it now agrees within 0.11% at tt,
+0.04% at ss_cold and 0.60% at ff_hot, the worse half at each corner
+(``signoff sim`` of the model bench at the three corners, this commit).
+
+71. Controller clock in the model bench
+=======================================
+
+*Seen.* With the controller's 600-cycle reset hold the model bench's
+transistor trial with the controller in d_cosim took 24 minutes at tt,
+against 3 minutes for the trial bench's 17 us of the same tile. A 3 us
+stretch of the tile in reset took 92 s with the 100 MHz clock running and
+about 24 s without it (scratch copies of the deck at tt).
+
+*Cause.* The analog clock's 0.5 ns edges set a breakpoint four times a
+period, and each forces small steps on the whole tile. The tile itself
+leaves clk unused.
+
+*Fix.* The controller's clock is now a digital oscillator inside the mixed
+simulation, and the tile's clk pin is held low as in the other benches. The
+whole trial then took 109 s, but Icarus reported a time reversal near the
+negative flag, where ngspice rejected a step that the digital side had
+already taken. A step limit of 2 ns removes it. The run then takes about
+5 minutes and gives flag times within 0.02% of the run with the analog
+clock (3.6733 against 3.6729 us and 3.6499 against 3.6498 us, scratch runs
+at tt).
+
+72. Controller sequence
+=======================
+
+*Seen.* A review of the changed calibration sequence (design review G1 to
+G8) found that start entered the controller without a synchroniser, and
+that a start hold-off which counts from rst_n relies on rst_n being
+released once the supply is in range.
+
+*Fix.* start now passes two synchroniser stages before its edge is taken,
+which delays every search by two cycles. The logic bench covers a start
+inside the hold-off, a start held high through the release of rst_n, a
+late tuning current that times out the first trial, and a trial that
+times out twice. A release of rst_n before the supply is in range stays
+open (design review G1 and G2).

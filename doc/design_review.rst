@@ -10,7 +10,10 @@ fixed. The second table lists the cases of a second review of the plan
 D6), with the architecture changes they caused, and the fourth the review
 of those changes (C1 to C7). The fifth lists the faults of the second
 design runs (E1 to E9) and the sixth the review of the plan as changed for
-them (F1 to F10). Each row names the test or run that covers it.
+them (F1 to F10). The seventh is the review of the changed calibration
+sequence and model characterisation (G1 to G8), made by a reviewer who had
+only the specification and the changed plan. Each row names the test or run
+that covers it.
 
 1. First review of the plan
 ===========================
@@ -559,3 +562,99 @@ the power (about 43 uW by its count, 37.7 uW simulated), the reset buffer,
 the tile-to-tile and core-output headroom (10 mV of margin at sf, 1.62 V,
 0 C), the loop sources, the start-up followers, the DAC mirror's loop and
 the controller's count and time-out.
+
+7. Review of the changed calibration sequence and model
+=======================================================
+
+The plan changes under review are the start hold-off of 4096 cycles, the
+retry of a timed-out trial at midscale, the 600-cycle reset hold, and the
+model characterised from trials at words 459 and 811.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The hold-off counts from rst_n, not from a valid supply. With rst_n
+       released at the start of a 1 ms supply ramp the tuning current comes
+       up 194 us after rst_n, both midscale attempts time out and the
+       search ends with error.
+     - serious
+     - The datasheet requires rst_n to be released after the supply is
+       within range. A bias-good flag or a bounded repeat of the midscale
+       trial is open.
+     - logic bench, case "first run" (current held at zero for 24 us after
+       rst_n); early release open.
+   * - G2
+     - Only a time-out starts the retry. A tuning current that arrives
+       10 us into the first count gives a long but valid count at midscale
+       (1610 > 573), so bit 9 is kept, which is wrong for a tile that
+       calibrates below 512.
+     - serious
+     - Covered for a supply that is valid at rst_n, because the hold-off
+       ends 17 us after the current is up. An implausible midscale count
+       as a retry cause is open.
+     - logic bench, cases "first run" and "late current".
+   * - G3
+     - With trial time over tau of 1.75, 1.72 and 1.80 and D = 5 the
+       calibrated frequency is 97.2, 95.6 and 100.0 kHz, and 94.2 kHz at
+       ss_cold with quantisation and the model.
+     - serious
+     - The ratios are from an earlier core. The drawn tile calibrates to
+       101.2, 102.1 and 100.4 kHz and its own trial count gives 100.7, 97.8
+       and 103.6 kHz (clean-clone .ci/run of commit e415cc3).
+     - ugf_calibrated and ugf_self at every corner.
+   * - G4
+     - The hold-off and the longer holds lengthen the transistor trial with
+       the controller in d_cosim from 9.8 us to 58.8 us simulated.
+     - serious
+     - The d_cosim wrapper sets the hold-off to 16 cycles, because the
+       bench's supply is up from time zero and the tile has sat in reset
+       for 10 us. The transistor trial runs beside the model's block runs.
+       A 600-cycle hold before the positive half only is not adopted,
+       because no run shows that half unchanged by the shorter hold at
+       every corner.
+     - model bench; the hold-off in the logic bench and the reset test.
+   * - G5
+     - A negative start lag or flag delay in the model is taken as a huge
+       delay or clamped to zero, 3.3% of a half for a lag of -95 ns.
+     - serious
+     - The model starts its ramp ahead of the release for a negative lag
+       and arms a flag ahead of its crossing for a negative delay.
+     - tests of the model (negative flag delay, every term against the
+       law).
+   * - G6
+     - Offset and reset level counted twice when the per-half fit also
+       absorbs them.
+     - minor
+     - The fit holds the ramps' offset and each half's release level fixed
+       and fits only lag, bend and tau.
+     - tests of the model fit (known tile).
+   * - G7
+     - Characterisation trials with 200-cycle holds would run the negative
+       half long by 0.4 to 1.2% of that half.
+     - minor
+     - The trial bench holds 6 us before the negative half, as the
+       controller does, and the agreement is read on analog crossing
+       times.
+     - model_agreement at every corner.
+   * - G8
+     - start has no synchroniser, and run, error after a retry and the
+       state after error are not defined.
+     - minor
+     - start now passes two synchroniser stages. error is raised only when
+       the search stops, and the word then stays at the failed trial's
+       word with busy low. run only releases the tile between searches.
+     - logic bench (start during the hold-off, start held high through
+       rst_n, recovery after error).
+
+The reviewer found no fault in the search length (0.62 ms at most, about
+0.22 ms at a calibrated corner), the retry's cost, the time-out margin with
+the longer hold, the trial words against the 459 to 811 bracket, the flag
+delay extrapolated in rate, the reset level on the summed count, and the
+lower five DAC bits.
