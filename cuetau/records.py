@@ -113,8 +113,8 @@ def write_mismatch(folder):
     lines = [*preamble("mismatch", folder, "Calibration of the mismatch samples"),
              "Each row is the calibration bench at tt on one fixed-seed mismatch sample:",
              "its own block runs, the model search and the confirming ramp and trial on",
-             "transistors. A sample that gave no figure is listed with the reason its",
-             "run gave.", "",
+             "transistors. The run tt is the nominal tile. A sample that gave no figure",
+             "is listed with the reason its run gave.", "",
              *table("Calibrated frequency of each sample.", "Run", "Word", "Frequency (kHz)",
                     "By its own trial (kHz)", "Note")]
     frequencies = []
@@ -122,7 +122,8 @@ def write_mismatch(folder):
         figures, reason = sample_figures(log)
         run = log.parent.name
         if figures:
-            frequencies.append(figures["ugf_khz"])
+            if "sample" in run:
+                frequencies.append(figures["ugf_khz"])
             own = f"{figures['ugf_self_khz']:.2f}" if "ugf_self_khz" in figures else "none"
             lines += table_row(run, f"{figures['word']:.0f}", f"{figures['ugf_khz']:.2f}", own, "")
         else:
@@ -131,10 +132,11 @@ def write_mismatch(folder):
         mean = sum(frequencies) / len(frequencies)
         sigma = math.sqrt(sum((value - mean) ** 2 for value in frequencies) / max(len(frequencies) - 1, 1))
         held = sum(TARGET[0] <= value <= TARGET[1] for value in frequencies)
-        lines += ["", f"{len(frequencies)} of {len(logs)} runs gave a frequency, with mean {mean:.2f} kHz and",
+        samples = sum("sample" in log.parent.name for log in logs)
+        lines += ["", f"{len(frequencies)} of {samples} samples gave a frequency, with mean {mean:.2f} kHz and",
                   f"sigma {sigma:.2f} kHz, and {held} of them lie within 95 to 105 kHz."]
     else:
-        lines += ["", f"None of the {len(logs)} runs gave a frequency."]
+        lines += ["", "No sample gave a frequency."]
     RECORDS.mkdir(parents=True, exist_ok=True)
     (RECORDS / "calibration_mismatch.rst").write_text("\n".join(lines) + "\n")
 

@@ -2026,7 +2026,12 @@ ramp rate. Fitted on 459 and 811 and run at word 704, the model reached
 both flags within 0.16% of the transistor trial (scratch runs at tt). With
 the controller in d_cosim at word 512 it now agrees within 0.11% at tt,
 0.04% at ss_cold and 0.60% at ff_hot, the worse half at each corner
-(``signoff sim`` of the model bench at the three corners, this commit).
+(``signoff sim`` of the model bench at the three corners, commit dc18eb0).
+The search now returns words 654, 754 and 610, at which the transistor
+trial counts 575, 576 and 575 cycles against the target of 573, and the
+ramp puts the tile at 100.43, 98.02 and 103.05 kHz (calibration bench at
+the three corners). What remains of the calibration error is the tile's
+own trial time over its ramp tau, 1.83, 1.79 and 1.88.
 
 71. Controller clock in the model bench
 =======================================
@@ -2064,3 +2069,27 @@ inside the hold-off, a start held high through the release of rst_n, a
 late tuning current that times out the first trial, and a trial that
 times out twice. A release of rst_n before the supply is in range stays
 open (design review G1 and G2).
+
+73. Model in unity feedback
+===========================
+
+*Seen.* The model agrees with the transistor trial on time to overflow, but
+in unity feedback its step is faster than the tile's. With the tt settings
+of the model bench, a 50% step in a scratch unity-feedback testbench around
+the model gave a step-area time constant of 1.716 us at word 563 and
+1.473 us at word 660. The function bench on the extracted tile gave 1.829
+and 1.578 us at those words (the plot script's runs at tt), so the model is
+6.2 and 6.7% short.
+
+*Cause.* The trial fit shares the crossing times between the start lag, the
+loss and tau, and the law tau = k_tau/(I + i_zero) cannot follow the tile:
+the function bench's time constant is 0.12 us + 188 us nA / I_TUNE from
+word 384 to 845 within 0.3%, so tau I_TUNE rises by 5% over that range.
+The ramp fit, whose window starts 0.5 us after the release, reads tau 5%
+short at word 459.
+
+*Fix.* Open. The model serves the calibration search, whose count it
+matches, but not yet a chip simulation in closed loop. A tau law with a
+fixed term, taken from unity-feedback runs at the two words, and the start
+of a half as a shift of the release level would keep the trial and give the
+closed-loop tau.
