@@ -2026,11 +2026,11 @@ ramp rate. Fitted on 459 and 811 and run at word 704, the model reached
 both flags within 0.16% of the transistor trial (scratch runs at tt). With
 the controller in d_cosim at word 512 it now agrees within 0.11% at tt,
 0.04% at ss_cold and 0.60% at ff_hot, the worse half at each corner
-(``signoff sim`` of the model bench at the three corners, commit dc18eb0).
+(``.ci/run`` on a clean clone of commit a673c7e).
 The search now returns words 654, 754 and 610, at which the transistor
 trial counts 575, 576 and 575 cycles against the target of 573, and the
-ramp puts the tile at 100.43, 98.02 and 103.05 kHz (calibration bench at
-the three corners). What remains of the calibration error is the tile's
+ramp puts the tile at 100.43, 98.02 and 103.05 kHz (calibration bench in
+the same run). What remains of the calibration error is the tile's
 own trial time over its ramp tau, 1.83, 1.79 and 1.88.
 
 71. Controller clock in the model bench

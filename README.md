@@ -68,12 +68,16 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 | Reset buffer margin (deg, project row) | 45 | 104.5 | 108.0 | 100.9 | met |
 | Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 16.1 (positive), 9.2 (negative) | | | missed |
 
-Every figure comes from `.ci/run` on a clean clone of commit e415cc3 with
-an empty HOME (SIGNOFF OPEN, 13.2 minutes on 8 cores, of which 739 s for
-the tile's sign-off run). The ramp bench moves from word 563 to the word
-that puts its first ramp at 100 kHz before it fits the loss (design note
-68), while the other tile benches run at word 563. The model row compares
-the positive halves; the negative halves gave 2.99, 1.42 and 3.72%. The
+Every figure comes from `.ci/run` on a clean clone of commit a673c7e with
+an empty HOME (SIGNOFF OPEN, 37.5 minutes on 8 cores and 252 core-minutes,
+of which 2153 s for the tile's sign-off run). The ramp bench moves from word
+563 to the word that puts its first ramp at 100 kHz before it fits the loss
+(design note 68), while the other tile benches run at word 563. The model
+row gives the worse of the two trial halves at word 512, with the
+controller in d_cosim on the transistor tile; the better halves gave 0.01,
+0.01 and 0.44%. The flow rows time the routed controller at the kit's slow
+(1.60 V, 100 C) and fast (1.95 V, -40 C) standard-cell Liberty, the nearest
+to the tile's corners that the PDK provides. The
 frequency from the trial count is the unity-gain frequency at the returned
 word times the controller's count there (575, 576 and 575) over 573. The
 extracted devices carry no schematic names, so the noise bench's
@@ -149,8 +153,8 @@ The other targets are listed below.
 |---|---|---|
 | `make flow` | the kit's stock OpenROAD flow on `calibration_controller` (sky130hd, slow and fast Liberty, 5% derate) into `build/flow` | 7 min on 2 cores |
 | `make plots` | the datasheet plots in `doc/plots`, from fresh runs of the function, trial and noise benches at tt (installs matplotlib) | 14 min on 3 cores |
-| `make record-range` | the model bench at the three corners, then a model search for tiles whose tau moves the calibrated word across the DAC's range, into `doc/records/calibration_range.rst` | |
-| `make record-mismatch` | the calibration bench on the 20 fixed-seed mismatch samples at tt, into `doc/records/calibration_mismatch.rst` | |
+| `make record-range` | the model bench at the three corners, then a model search for tiles whose tau moves the calibrated word across the DAC's range, into `doc/records/calibration_range.rst` | 20 min |
+| `make record-mismatch` | the calibration bench on the 20 fixed-seed mismatch samples at tt, into `doc/records/calibration_mismatch.rst` | 44 min |
 | `make optable` | the operating-point table in `doc/operating_points.rst` | |
 
 The records keep every run, failures included. The datasheet
@@ -179,8 +183,9 @@ the overflow threshold's mismatch, the output noise (the tuning devices
 alone give about 1.7 nA), the open-loop rate near full scale, the loop's
 excess phase, the tile benches that still run at word 563 instead of the
 calibrated word, and the start of a search when rst_n is released before
-the supply is in range. The model is compared with the transistors on the
-open-loop trial only, and it leaves out the loop's excess phase. The design review
+the supply is in range. The model matches the transistor trial, but in
+unity feedback its time constant is about 6% short of the tile's (design
+note 73). `.ci/run` takes 37.5 minutes on 8 cores, over its 30-minute aim. The design review
 (`doc/design_review.rst`) lists every finding with the test or run that
 covers it, and the design notes (`doc/design_notes.rst`) record each
 failure and each attempt on a missed row.
