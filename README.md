@@ -185,7 +185,8 @@ excess phase, the tile benches that still run at word 563 instead of the
 calibrated word, and the start of a search when rst_n is released before
 the supply is in range. The model matches the transistor trial, but in
 unity feedback its time constant is about 6% short of the tile's (design
-note 73). `.ci/run` takes 37.5 minutes on 8 cores, over its 30-minute aim. The design review
+note 73). `.ci/run` took 37.5 and 48.9 minutes on 8 cores in two clean-clone
+runs, over its 30-minute aim. The design review
 (`doc/design_review.rst`) lists every finding with the test or run that
 covers it, and the design notes (`doc/design_notes.rst`) record each
 failure and each attempt on a missed row.
