@@ -90,7 +90,10 @@ def write_range(folder):
              "Each row is one search of the controller on the model, with the corner's",
              "k_tau scaled so that the calibrated word moves across the DAC's range. The",
              "frequency is the model's 1/(2 pi tau) at the returned word, and the count",
-             "is the controller's last summed count. A row is met within 95 to 105 kHz.", ""]
+             "is the controller's last summed count. A row is met within 95 to 105 kHz.",
+             "The model's tau is the one its trial fit gives, which in unity feedback is",
+             "about 6% short of the extracted tile's (design note 73), so these rows show",
+             "how the search holds the count across the range, not the tile's frequency.", ""]
     for corner in CORNERS:
         settings = corner_settings(folder, corner)
         lines += table(f"Searches at {corner}.", "k_tau scale", "Word", "Count", "Frequency (kHz)", "Result")

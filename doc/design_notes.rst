@@ -2093,3 +2093,19 @@ matches, but not yet a chip simulation in closed loop. A tau law with a
 fixed term, taken from unity-feedback runs at the two words, and the start
 of a half as a shift of the release level would keep the trial and give the
 closed-loop tau.
+
+74. Memory of the parallel block runs
+=====================================
+
+*Seen.* The first run of the mismatch record lost its ngspice runs to the
+kernel's out-of-memory kill ("ngspice failed: -9") in five samples and the
+nominal tile within minutes (``make record-mismatch`` beside a calibration
+run at ss_cold and ff_hot).
+
+*Cause.* Each ngspice run of the whole tile holds about 0.8 GB. The model
+and calibration benches ran their six block runs side by side, so eight
+sign-off jobs started about 50 runs at once on a 24 GB machine.
+
+*Fix.* A bench now runs at most two block runs at once, and the model
+bench's transistor trial with the controller beside them. The record was
+run again with six jobs and held at about 9 GB.
