@@ -71,17 +71,20 @@ check-logic: logic
 # ----------------------------------------------------------------------------
 # Benches at typical, and the whole sign-off
 # ----------------------------------------------------------------------------
-# Every bench runs and prints all its rows, met or not. The target fails
-# only where signoff reports a row as not measured (its bench could not run)
-# or cannot read the configuration.
+# Every bench runs and prints all its rows, met or not, with JOBS benches
+# side by side. The target fails only where signoff reports a row as not
+# measured (its bench could not run) or exits above 1, as it does when it
+# cannot read the configuration.
+typical: JOBS    ?= $(shell nproc)
+typical: TYPICAL ?= build/typical
 typical: logic layout
-	@mkdir -p build
-	@status=0; for bench in $(BENCHES); do \
-	  signoff sim signoff/cuetau.toml $$bench --corner tt 2>&1 | tee build/typical.$$bench.log; \
-	  code=$${PIPESTATUS[0]}; \
-	  if [ $$code -gt 1 ] || grep -q ', not measured' build/typical.$$bench.log; then \
-	    echo "typical: bench $$bench could not run"; status=1; fi; \
-	done; exit $$status
+	@mkdir -p $(dir $(TYPICAL))
+	@signoff sim signoff/cuetau.toml $(BENCHES) --corner tt -j $(JOBS) --out $(TYPICAL) 2>&1 \
+	  | tee $(TYPICAL).log; \
+	code=$${PIPESTATUS[0]}; \
+	if [ $$code -gt 1 ] || grep -q ', not measured' $(TYPICAL).log; then \
+	  grep ', not measured' $(TYPICAL).log | sed 's/^/typical: /'; \
+	  echo "typical: a bench could not run (signoff sim exited $$code)"; exit 1; fi
 
 signoff: logic layout
 	signoff run signoff/cuetau.toml

@@ -16,7 +16,7 @@ buffer: loop gain of the reset-level buffer driving both capacitors
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclk  clk  0 0
+Vcal  cal  0 0
 Vrst  rstd 0 {vdd}
 Rrst  rstd rst 1k
 xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
@@ -24,7 +24,7 @@ xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
 * ----------------------------------------------------------------------------
 * Tile in reset, driven at rest and loaded by the next tile
 * ----------------------------------------------------------------------------
-xtile vdd 0 ibias clk rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
+xtile vdd 0 ibias cal rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
 Ixp inp 0 {ib}
 Rxp inp 0 100meg
 Ixn inn 0 {ib}

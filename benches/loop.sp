@@ -14,7 +14,7 @@ loop: loop gain of the tile in unity feedback at y = 0
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclk  clk  0 0
+Vcal  cal  0 0
 Vrst  rst  0 0
 xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
 
@@ -26,10 +26,11 @@ xdac   vdd 0 iref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 itl itr itx         tuning_dac
 xcore  vdd 0 ib rst ilp iln irp irn itl itr itx yl yr               integrator_core
 xinp   vdd dinp mlp mrn                                             input_mirror
 xinn   vdd dinn mln mrp                                             input_mirror
-xoutp  vdd 0 myl outp cms ovsp ovkp                                 output_mirror
-xoutn  vdd 0 myr outn cms ovsn ovkn                                 output_mirror
+xoutp  vdd 0 myl op cms ovsp ovkp                                   output_mirror
+xoutn  vdd 0 myr on cms ovsn ovkn                                   output_mirror
 xcmfb  vdd 0 rst cms ir ilp irp                                     cmfb
-xovf   vdd 0 clk ovsp ovkn ovkp ovsn ith ovf_pos ovf_neg            overflow_comparator
+xovf   vdd 0 cal op on ovsp ovsn ovkp ovkn ith outp outn ovf_pos ovf_neg
++      overflow_comparator
 Cw_ilp  ilp  0 30f
 Cw_iln  iln  0 30f
 Cw_irp  irp  0 30f
@@ -44,6 +45,8 @@ Cw_ovsp ovsp 0 20f
 Cw_ovsn ovsn 0 20f
 Cw_ovkp ovkp 0 20f
 Cw_ovkn ovkn 0 20f
+Cw_op   op   0 10f
+Cw_on   on   0 10f
 Vdinp dinp inp 0
 Vdinn dinn inn 0
 Vmlp  mlp  ilp 0

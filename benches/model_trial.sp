@@ -17,13 +17,11 @@ model_trial: calibration controller driving the transistor tile through one tria
 * one. The start comes inside the wrapper's 16-cycle hold-off, so it is
 * served when the hold-off ends.
 *
-* The controller's clock is made in the digital domain. The tile leaves clk
-* unused and its pin is held low, as in every other bench, and an analog
+* The controller's clock is made in the digital domain, because an analog
 * clock with 0.5 ns edges made this run four times as long.
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclk  clk  0 0
 Vctl  ctl  0 1
 Aclk  ctl  d_clk clock
 .model clock d_osc(cntl_array=[0 2] freq_array=[100e6 100e6] duty_cycle=0.5 init_phase=0
@@ -44,8 +42,8 @@ Ain  [rst_n start run ovf_pos ovf_neg] [d_rst_n d_start d_run d_pos d_neg] to_lo
 Actl [d_rst_n d_start d_run d_pos d_neg d_clk]
 +    [d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_reset d_step_pos d_step_neg d_busy d_done d_error]
 +    controller
-Aout [d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_reset d_step_pos d_step_neg]
-+    [w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 tile_reset step_pos step_neg]
+Aout [d_w9 d_w8 d_w7 d_w6 d_w5 d_w4 d_w3 d_w2 d_w1 d_w0 d_reset d_step_pos d_step_neg d_busy]
++    [w9 w8 w7 w6 w5 w4 w3 w2 w1 w0 tile_reset step_pos step_neg busy]
 +    to_level
 R9 w9 d9 1k
 R8 w8 d8 1k
@@ -58,11 +56,12 @@ R2 w2 d2 1k
 R1 w1 d1 1k
 R0 w0 d0 1k
 Rrst tile_reset rst 1k
+Rcal busy cal 1k
 
 * ----------------------------------------------------------------------------
 * Tile, its drivers following the step requests, loaded by the next tile
 * ----------------------------------------------------------------------------
-xtile vdd 0 ibias clk rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
+xtile vdd 0 ibias cal rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
 Bxp inp 0 I = {ib} + {xtrial/2}*(v(step_pos) - v(step_neg))/{vdd}
 Rxp inp 0 100meg
 Bxn inn 0 I = {ib} - {xtrial/2}*(v(step_pos) - v(step_neg))/{vdd}

@@ -13,14 +13,14 @@ noise: output noise of the whole tile in unity feedback
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclk  clk  0 0
+Vcal  cal  0 0
 Vrst  rst  0 0
 xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
 
 * ----------------------------------------------------------------------------
 * Tile in unity feedback, differential output read as 1 V/uA
 * ----------------------------------------------------------------------------
-xtile vdd 0 ibias clk rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
+xtile vdd 0 ibias cal rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
 Vfp inn outp 0
 Vfn inp outn 0
 Hp  sense_p 0 Vfp 1meg

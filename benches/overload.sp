@@ -19,7 +19,7 @@ overload: twice full-scale input in unity feedback, then recovery
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclk  clk  0 0
+Vcal  cal  0 0
 Vrst  rstd 0 PWL(0 {vdd} 5u {vdd} 5.01u 0)
 Rrst  rstd rst 1k
 xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
@@ -27,7 +27,7 @@ xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
 * ----------------------------------------------------------------------------
 * Tile in unity feedback
 * ----------------------------------------------------------------------------
-xtile vdd 0 ibias clk rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
+xtile vdd 0 ibias cal rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
 Vfp inn outp 0
 Vfn inp outn 0
 

@@ -9,13 +9,12 @@ power: idle supply power of the whole tile
 .csparam vdd_value={vdd}
 
 * ----------------------------------------------------------------------------
-* Supplies, bias, clock and logic
+* Supplies, bias and logic
 * ----------------------------------------------------------------------------
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclkd clkd 0 PULSE(0 {vdd} 0 0.5n 0.5n 4.5n 10n)
-Rclk  clkd clk 50
+Vcal  cal  0 0
 Vrst  rstd 0 PWL(0 {vdd} 2u {vdd} 2.01u 0)
 Rrst  rstd rst 1k
 xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
@@ -25,7 +24,7 @@ xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
 * ----------------------------------------------------------------------------
 * The drivers sink the class-A bias from the tile's own supply, as the
 * previous tile's outputs would. The next tile runs from its own supply.
-xtile vdd 0 ibias clk rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
+xtile vdd 0 ibias cal rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
 Ixp inp 0 {ib}
 Rxp inp 0 100meg
 Ixn inn 0 {ib}

@@ -14,7 +14,7 @@ stability: local regulation loops and common-mode feedback of the tile
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclk  clk  0 0
+Vcal  cal  0 0
 Vrst  rst  0 0
 xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
 
@@ -26,10 +26,11 @@ xdac   vdd 0 iref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 itl itr itx         tuning_dac
 xcore  vdd 0 ib rst ilp iln irp irn itl itr itx yl yr               integrator_core
 xinp   vdd inp ilp irn                                              input_mirror
 xinn   vdd inn iln irp                                              input_mirror
-xoutp  vdd 0 yl outp cms_sense ovsp ovkp                            output_mirror
-xoutn  vdd 0 yr outn cms_sense ovsn ovkn                            output_mirror
+xoutp  vdd 0 yl op cms_sense ovsp ovkp                              output_mirror
+xoutn  vdd 0 yr on cms_sense ovsn ovkn                              output_mirror
 xcmfb  vdd 0 rst cms ir ilp irp                                     cmfb
-xovf   vdd 0 clk ovsp ovkn ovkp ovsn ith ovf_pos ovf_neg            overflow_comparator
+xovf   vdd 0 cal op on ovsp ovsn ovkp ovkn ith outp outn ovf_pos ovf_neg
++      overflow_comparator
 Cw_ilp  ilp  0 30f
 Cw_iln  iln  0 30f
 Cw_irp  irp  0 30f
@@ -44,6 +45,8 @@ Cw_ovsp ovsp 0 20f
 Cw_ovsn ovsn 0 20f
 Cw_ovkp ovkp 0 20f
 Cw_ovkn ovkn 0 20f
+Cw_op   op   0 10f
+Cw_on   on   0 10f
 Vfp inn outp 0
 Vfn inp outn 0
 
@@ -68,12 +71,26 @@ Is56   0 xcore.s56  dc 0 ac 0
 Is78   0 xcore.s78  dc 0 ac 0
 Is910  0 xcore.s910 dc 0 ac 0
 Is1112 0 xcore.s1112 dc 0 ac 0
+Iovsn  0 ovsn       dc 0 ac 0
+Igp    0 xovf.gp    dc 0 ac 0
+Iovsp  0 ovsp       dc 0 ac 0
+Ign    0 xovf.gn    dc 0 ac 0
 
 * Newton stopped on false points at -0.9 FS with a relative tolerance of
 * 1e-3 (tt) and 1e-4 (fs), which break KCL across the series resistors by up
 * to 1 uA (y = -1.02 uA, capl at 1.37 V). A transient started there returns
 * to y = -0.90 uA, so each point is also checked across those resistors.
-.option reltol=1e-5
+*
+* Every operating point starts from zero, whatever was solved before, and
+* ngspice reaches it only by gmin stepping, so the direct Newton attempt is
+* skipped (noopiter). Each ac analysis solves its point again the same way,
+* and the op checked here is exactly the point that the ac analyses after
+* it linearize about. KLU factors this netlist faster than Sparse.
+*
+* The sweeps start a decade below the lowest crossover at the three corners,
+* where every phase is still well clear of -180 deg so that its unwrapping
+* starts on the right branch, and end well over a decade above the highest.
+.option reltol=1e-5 noopiter klu
 .control
 set num_threads=1
 set wr_singlescale
@@ -89,11 +106,6 @@ foreach yop 0 0.9e-6 -0.9e-6
   let half = $yop/2
   let minus_half = -$yop/2
 
-  * Each point starts from the solution at y = 0. Stepped straight from
-  * +0.9 FS, the solver stopped on a false point with y = -1.02 uA.
-  alter Ixp dc = 0
-  alter Ixn dc = 0
-  op
   alter Ixp dc = half
   alter Ixn dc = minus_half
   op
@@ -113,36 +125,78 @@ foreach yop 0 0.9e-6 -0.9e-6
     set idx = "$&next"
     set second = $inner[$idx]
     alter i$node acmag=1
-    ac dec 20 1k 1g
+    ac dec 20 100k 100meg
     set plot_a = $curplot
     let v1a = v($node)
     let v2a = v(xcore.$second)
     alter i$node acmag=0
     alter i$second acmag=1
-    ac dec 20 1k 1g
+    ac dec 20 100k 100meg
     alter i$second acmag=0
     let v1b = v($node)
     let v2b = v(xcore.$second)
     let v1a = {$plot_a}.v1a
     let v2a = {$plot_a}.v2a
     wrdata stability_reg_{$node}_{$point_name}.dat v1a v2a v1b v2b
+    destroy $plot_a $curplot
   end
 
   * Common-mode loop, Tian's probe at the sense net
   alter Vi acmag=1
-  ac dec 20 10 100meg
+  ac dec 20 1k 10meg
   set plot_a = $curplot
   let v1 = v(cms)
   let i1 = vi#branch
   alter Vi acmag=0
   alter Ii acmag=1
-  ac dec 20 10 100meg
+  ac dec 20 1k 10meg
   alter Ii acmag=0
   let v2 = v(cms)
   let i2 = vi#branch
   let v1 = {$plot_a}.v1
   let i1 = {$plot_a}.i1
   wrdata stability_cmfb_{$point_name}.dat v1 i1 v2 i2
+  destroy $plot_a $curplot
+end
+
+* Clamp loops of the overflow comparator, compare node and amplifier output.
+* The clamp carries 1.0 uA at y = 0, 1.8 uA on the far side, and 0.26 uA at
+* 0.75 FS on the way to its trip, where its gm and the loop's second pole
+* are lowest. Between the release near 0.79 FS and the trip at 0.9 FS the
+* comparator has two stable states, so no point is taken there.
+set clamp_names = ( zero pos neg )
+set clamp_nodes = ( ovsn ovsp )
+set clamp_gates = ( gp gn )
+set point = 0
+foreach yop 0 0.75e-6 -0.75e-6
+  let next = $point + 1
+  set point = "$&next"
+  set point_name = $clamp_names[$point]
+  let half = $yop/2
+  let minus_half = -$yop/2
+  alter Ixp dc = half
+  alter Ixn dc = minus_half
+  set idx = 0
+  foreach node $clamp_nodes
+    let next = $idx + 1
+    set idx = "$&next"
+    set gate = $clamp_gates[$idx]
+    alter i$node acmag=1
+    ac dec 20 100k 100meg
+    set plot_a = $curplot
+    let v1a = v($node)
+    let v2a = v(xovf.$gate)
+    alter i$node acmag=0
+    alter i$gate acmag=1
+    ac dec 20 100k 100meg
+    alter i$gate acmag=0
+    let v1b = v($node)
+    let v2b = v(xovf.$gate)
+    let v1a = {$plot_a}.v1a
+    let v2a = {$plot_a}.v2a
+    wrdata stability_clamp_{$node}_{$point_name}.dat v1a v2a v1b v2b
+    destroy $plot_a $curplot
+  end
 end
 .endc
 .end

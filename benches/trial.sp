@@ -29,7 +29,8 @@ trial: one open-loop calibration trial of the whole tile at a fixed word
 Vdd   vdd  0 {vdd}
 Ibias vdd  ibias 1u
 Rbias vdd  ibias 1g
-Vclk  clk  0 0
+Vcal  cald 0 {vdd}
+Rcal  cald cal 1k
 Vrst  rstd 0 PWL(0 {vdd} {release_pos} {vdd} {release_pos+10n} 0
 +                {reset_pos} 0 {reset_pos+10n} {vdd} {release_neg} {vdd} {release_neg+10n} 0)
 Rrst  rstd rst 1k
@@ -38,7 +39,7 @@ xword d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 0 word_source word={word} high={vdd}
 * ----------------------------------------------------------------------------
 * Tile, loaded by the next tile's input
 * ----------------------------------------------------------------------------
-xtile vdd 0 ibias clk rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
+xtile vdd 0 ibias cal rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 inp inn outp outn ovf_pos ovf_neg integrator_tile
 Vop   loadp outp 0
 Von   loadn outn 0
 xnextp vdd 0 loadp next_stage
@@ -58,15 +59,24 @@ Rxn inn 0 100meg
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+
+* In calibration mode the pin devices sink into the comparator through two
+* switches, and y is read there. The pins then carry the sense copies, which
+* the trip's step on the compare node reaches through their coupling in the
+* output mirror.
+save @m.xtile.xovf.xspc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtile.xovf.xsnc.msky130_fd_pr__nfet_01v8_lvt[id]
 save i(Vop) i(Von) v(ovf_pos) v(ovf_neg)
 tran 2n $&reset_neg
-let y = i(Vop) - i(Von)
-let common_mode = (i(Vop) + i(Von))/2
+let i_pos = @m.xtile.xovf.xspc.msky130_fd_pr__nfet_01v8_lvt[id]
+let i_neg = @m.xtile.xovf.xsnc.msky130_fd_pr__nfet_01v8_lvt[id]
+let y = i_pos - i_neg
+let common_mode = (i_pos + i_neg)/2
+let y_pins = i(Vop) - i(Von)
 let ovf_pos = v(ovf_pos)
 let ovf_neg = v(ovf_neg)
 let t_release_pos = release_pos + 5n
 let t_release_neg = release_neg + 5n
-wrdata trial.dat y common_mode ovf_pos ovf_neg
+wrdata trial.dat y common_mode ovf_pos ovf_neg y_pins
 echo "t_release_pos $&t_release_pos" > trial.par
 echo "t_release_neg $&t_release_neg" >> trial.par
 echo "t_reset_pos $&reset_pos" >> trial.par

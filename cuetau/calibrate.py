@@ -106,12 +106,9 @@ def simulate(context, bench, name, settings):
 # ------------------------------------------------------------------------------
 
 def ramp_run(context, word):
+    """Ramp fit and trial at a fixed word, with the run folder for the trial record."""
     folder, _ = simulate(context, "ramp", f"ramp_{word}", {"word": word, "retune": 0})
-    wave = read_waveform(folder / "ramp.dat")
-    keys = ("t_pos_start", "t_pos_stop", "t_neg_start", "t_neg_stop", "x_pos", "x_neg")
-    par = read_parameters(folder / "ramp.par", keys)
-    return measure.ramp(wave.scale, wave.real("y"), (par["t_pos_start"], par["t_pos_stop"]),
-                        (par["t_neg_start"], par["t_neg_stop"]), par["x_pos"], par["x_neg"])
+    return folder, post.ramp_bench(folder)
 
 
 def threshold_run(context):
@@ -127,22 +124,17 @@ def dac_run(context):
 
 
 def trial_record(folder, thresholds):
-    """Both halves of a transistor trial, read for the model fit."""
-    wave = read_waveform(folder / "trial.dat")
+    """Both halves of the trial that follows the ramps, read for the model fit."""
+    wave = read_waveform(folder / "ramp.dat")
     keys = ("t_release_pos", "t_release_neg", "t_reset_pos", "t_reset_neg", "vdd")
-    par = read_parameters(folder / "trial.par", keys)
+    par = read_parameters(folder / "ramp.par", keys)
     halves = {}
     for name, sign, flag in (("pos", 1, "ovf_pos"), ("neg", -1, "ovf_neg")):
         halves[name] = model_fit.trial_half(
-            wave.scale, wave.real("y"), wave.real(flag), par[f"t_release_{name}"], par[f"t_reset_{name}"],
-            sign, thresholds[f"{'positive' if sign > 0 else 'negative'}_pct"] * measure.FULL_SCALE / 100,
+            wave.scale, wave.real("y_cal"), wave.real(flag), par[f"t_release_{name}"], par[f"t_reset_{name}"],
+            sign, thresholds[f"cal_{'positive' if sign > 0 else 'negative'}_pct"] * measure.FULL_SCALE / 100,
             par["vdd"])
     return halves
-
-
-def trial_run(context, word):
-    folder, _ = simulate(context, "trial", f"trial_{word}", {"word": word})
-    return post.trial_bench(folder)
 
 
 def in_parallel(jobs):
@@ -153,14 +145,19 @@ def in_parallel(jobs):
 
 
 def controller_parameters():
-    """TARGET and COUNT_OFFSET as the controller RTL declares them."""
+    """TARGET, FLAG_DELAY, TRIAL_EXCESS and the COUNT_OFFSET built from them,
+    as the controller RTL declares them."""
     text = CONTROLLER.read_text()
     values = {}
-    for name in ("TARGET", "COUNT_OFFSET"):
-        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(\d+)", text)
+    for name in ("TARGET", "FLAG_DELAY", "TRIAL_EXCESS"):
+        found = re.findall(rf"\bparameter\s+int\s+{name}\s*=\s*(-?\d+)", text)
         if len(found) != 1:
             raise RunError(f"{CONTROLLER}: {len(found)} declarations of {name}, one expected")
         values[name] = int(found[0])
+    offset = re.findall(r"\bparameter\s+int\s+COUNT_OFFSET\s*=\s*([^,\n)]+)", text)
+    if [part.strip() for part in offset] != [f"{measure.SAMPLE_LATENCY} + FLAG_DELAY + TRIAL_EXCESS"]:
+        raise RunError(f"{CONTROLLER}: COUNT_OFFSET is not {measure.SAMPLE_LATENCY} + FLAG_DELAY + TRIAL_EXCESS")
+    values["COUNT_OFFSET"] = measure.SAMPLE_LATENCY + values["FLAG_DELAY"] + values["TRIAL_EXCESS"]
     return values
 
 
@@ -169,20 +166,23 @@ def model_parameters(context):
     jobs = {"thresholds": lambda: threshold_run(context), "dac": lambda: dac_run(context)}
     for word in MODEL_WORDS:
         jobs[f"ramp_{word}"] = lambda word=word: ramp_run(context, word)
-        jobs[f"trial_{word}"] = lambda word=word: simulate(context, "trial", f"trial_{word}", {"word": word})[0]
     blocks = in_parallel(jobs)
     thresholds = blocks["thresholds"]
-    trials = {word: trial_record(blocks[f"trial_{word}"], thresholds) for word in MODEL_WORDS}
+    trials = {word: trial_record(blocks[f"ramp_{word}"][0], thresholds) for word in MODEL_WORDS}
+    ramps = {word: blocks[f"ramp_{word}"][1] for word in MODEL_WORDS}
 
-    offset = sum(blocks[f"ramp_{word}"]["offset_pct"] for word in MODEL_WORDS) / len(MODEL_WORDS)
-    loss = sum(blocks[f"ramp_{word}"]["loss"] for word in MODEL_WORDS) / len(MODEL_WORDS)
+    offset = sum(ramps[word]["offset_pct"] for word in MODEL_WORDS) / len(MODEL_WORDS)
+    loss = sum(ramps[word]["loss"] for word in MODEL_WORDS) / len(MODEL_WORDS)
     settings, quality = model_fit.model_settings(
         blocks["dac"], trials, offset * measure.FULL_SCALE / 100, loss,
-        (thresholds["positive_pct"] * measure.FULL_SCALE / 100,
-         thresholds["negative_pct"] * measure.FULL_SCALE / 100),
+        (thresholds["cal_positive_pct"] * measure.FULL_SCALE / 100,
+         thresholds["cal_negative_pct"] * measure.FULL_SCALE / 100),
         TRIAL_DRIVE, I_LSB)
+    for name, sign in (("pos", "positive"), ("neg", "negative")):
+        settings[f"hyst_{name}"] = (thresholds[f"{sign}_pct"] - thresholds[f"{sign}_release_pct"]) \
+            * measure.FULL_SCALE / 100
     report = {"model_fit_rms_ns": quality["fit_rms_ns"],
-              **{f"ramp_loss_{word}": blocks[f"ramp_{word}"]["loss"] for word in MODEL_WORDS}}
+              **{f"ramp_loss_{word}": ramps[word]["loss"] for word in MODEL_WORDS}}
     return settings, report
 
 
@@ -220,6 +220,8 @@ def model_report(settings):
     nano = 1e9
     midscale = 512 * settings["i_lsb"] * (1 + settings["bit_error9"]) + settings["i_zero"]
     report = {"model_tau_512_us": 1e6 * settings["k_tau"] / midscale,
+              "model_hysteresis_pos_pct": 100 * settings["hyst_pos"] / measure.FULL_SCALE,
+              "model_hysteresis_neg_pct": 100 * settings["hyst_neg"] / measure.FULL_SCALE,
               "model_i_zero_na": nano * settings["i_zero"], "model_offset_na": nano * settings["offset"],
               "model_y0_na": nano * settings["y0"], "model_reset_gain": settings["reset_gain"],
               "model_loss": settings["loss"]}
@@ -235,22 +237,30 @@ def model_report(settings):
 def calibration(context):
     settings, report = model_parameters(context)
     word = search(settings)
-    confirm, trial = in_parallel({"confirm": lambda: ramp_run(context, word),
-                                  "trial": lambda: trial_run(context, word)}).values()
+    folder, confirm = ramp_run(context, word)
     figures = {"ugf_khz": confirm["ugf_khz"], "word": word, "loss_at_word": confirm["loss"],
                **model_report(settings), **report}
 
-    # Frequency that the controller would settle on, from a transistor trial at the word
+    # Frequency that the controller would settle on, from the transistor trial at the word
     controller = controller_parameters()
-    count = measure.controller_count((trial["time_pos_us"] * 1e-6, trial["time_neg_us"] * 1e-6),
-                                     CLOCK_PERIOD, controller["COUNT_OFFSET"])
     figures.update({
-        "ugf_self_khz":        measure.self_calibrated(confirm["ugf_khz"], count, controller["TARGET"]),
-        "count_at_word":       count,
-        "trial_time_pos_us":   trial["time_pos_us"],
-        "trial_time_neg_us":   trial["time_neg_us"],
-        "trial_over_ramp_tau": (trial["time_pos_us"] + trial["time_neg_us"]) / 2 / confirm["tau_us"],
+        "ugf_self_khz":        confirm["ugf_own_khz"],
+        "count_at_word":       confirm["count"],
+        "trial_time_pos_us":   confirm["trial_time_pos_us"],
+        "trial_time_neg_us":   confirm["trial_time_neg_us"],
+        "trial_over_ramp_tau": (confirm["trial_time_pos_us"] + confirm["trial_time_neg_us"]) / 2
+                               / confirm["tau_us"],
     })
+
+    # Flag delay at the word against the one that the count offset assumes
+    thresholds = {"cal_positive_pct": 100 * settings["th_pos"] / measure.FULL_SCALE,
+                  "cal_negative_pct": 100 * settings["th_neg"] / measure.FULL_SCALE}
+    halves = trial_record(folder, thresholds)
+    assumed = controller["FLAG_DELAY"] * CLOCK_PERIOD
+    for name, half in halves.items():
+        figures[f"flag_delay_{name}_ns"] = 1e9 * half["delay"]
+    figures["flag_delay_assumed_ns"] = 1e9 * assumed
+    figures["flag_delay_error_ns"] = max((1e9 * (half["delay"] - assumed) for half in halves.values()), key=abs)
     return figures
 
 

@@ -152,41 +152,83 @@ def ramp(time, y, window_pos, window_neg, x_pos, x_neg):
 # Overflow flags (overflow bench)
 # ------------------------------------------------------------------------------
 
-def switch_point(y, flag, level):
+TREND_POINTS = 20     # points of y before the flag leaves zero, for its trend
+QUIET_LEVEL  = 0.05   # of vdd, the flag still counts as low below it
+
+
+def trend_at(time, y, settled, start, index, crossing):
+    """y of a line through the settled points before the flag first leaves
+    its level after start, at crossing."""
+    calm = np.flatnonzero(settled[start:index + 1])
+    if len(calm) == 0:
+        raise MeasurementError("the flag never settles before an edge")
+    begin = start + calm[0]
+    unsettled = np.flatnonzero(~settled[begin:index + 1])
+    departure = begin + unsettled[0] if len(unsettled) else index + 1
+    if departure - begin < TREND_POINTS:
+        raise MeasurementError(f"fewer than {TREND_POINTS} settled points before a flag edge")
+    window = slice(departure - TREND_POINTS, departure)
+    slope, intercept = np.polyfit(time[window], y[window], 1)
+    return slope * crossing + intercept
+
+
+def switch_points(time, y, flag, vdd, returns):
+    """y of the ramp's trend where the flag passes vdd/2, on its rise and,
+    for a ramp that turns back, on its fall.
+
+    A trip moves the compare node and the pin devices on it before the flag
+    is up, so y is taken from a line through the points before the flag
+    leaves its level, not from the points at the edge."""
+    level = vdd / 2
     high = flag > level
     edges = np.flatnonzero(high[1:] != high[:-1])
+    expected = 2 if returns else 1
     if len(edges) == 0:
         raise MeasurementError("flag never switches")
-    if len(edges) > 1:
+    if len(edges) != expected:
         raise MeasurementError(f"flag switches {len(edges)} times")
-
-    index = edges[0]
-    if high[index]:
+    if high[edges[0]]:
         raise MeasurementError("flag falls where it must rise")
-    fraction = (level - flag[index]) / (flag[index + 1] - flag[index])
-    return y[index] + fraction * (y[index + 1] - y[index])
+
+    points = []
+    start = 0
+    for index, settled in zip(edges, (flag < QUIET_LEVEL * vdd, flag > (1 - QUIET_LEVEL) * vdd)):
+        fraction = (level - flag[index]) / (flag[index + 1] - flag[index])
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        points.append(trend_at(time, y, settled, start, index, crossing))
+        start = index + 1
+    return points
 
 
-def overflow_sweeps(up_y, up_flag, down_y, down_flag, vdd):
-    """Thresholds from two sweeps out of the middle, so each flag is read on its rise."""
+def overflow_sweeps(up, down, vdd, returns=False):
+    """Thresholds from two ramps out of the middle, each flag read on its rise.
+
+    up and down hold (time, y, flag) of each ramp in time order. The flag
+    must rise once and not fall again, or, where the ramps turn back, fall
+    once more, which gives the release level."""
     require_positive(vdd=vdd)
     records = []
-    for y, flag, rising in ((up_y, up_flag, True), (down_y, down_flag, False)):
-        y, flag = np.asarray(y, dtype=float), np.asarray(flag, dtype=float)
-        if y.shape != flag.shape or len(y) < 2:
-            raise MeasurementError("a sweep's columns differ in length or hold one point")
-        if not (np.all(np.isfinite(y)) and np.all(np.isfinite(flag))):
-            raise MeasurementError("a sweep holds a value that is not finite")
-        order = np.argsort(y if rising else -y, kind="stable")
-        records.append((y[order], flag[order]))
-    y_pos = switch_point(*records[0], vdd / 2)
-    y_neg = switch_point(*records[1], vdd / 2)
+    for time, y, flag in (up, down):
+        time, y = check_record(time, y)
+        _, flag = check_record(time, flag)
+        records.append((time, y, flag))
+    points_pos = switch_points(*records[0], vdd, returns)
+    points_neg = switch_points(*records[1], vdd, returns)
+    y_pos, y_neg = points_pos[0], points_neg[0]
     if not (y_pos > 0 and y_neg < 0):
         raise MeasurementError(f"thresholds at {y_pos:g} A and {y_neg:g} A lie on the wrong side of zero")
-    return {
+    figures = {
         "positive_pct": 100 * y_pos / FULL_SCALE,
         "negative_pct": 100 * abs(y_neg) / FULL_SCALE,
     }
+    if returns:
+        release_pos, release_neg = points_pos[1], points_neg[1]
+        if not (0 < release_pos < y_pos and y_neg < release_neg < 0):
+            raise MeasurementError(f"releases at {release_pos:g} A and {release_neg:g} A are not inside "
+                                   "their thresholds")
+        figures["positive_release_pct"] = 100 * release_pos / FULL_SCALE
+        figures["negative_release_pct"] = 100 * abs(release_neg) / FULL_SCALE
+    return figures
 
 
 # ------------------------------------------------------------------------------
@@ -235,8 +277,12 @@ def trial_half(time, y, flag, release, end, x, vdd, name):
     _, flag = check_record(time, flag)
     if not time[0] <= release < end <= time[-1]:
         raise MeasurementError(f"half from {release:g} s to {end:g} s is outside the record")
+
+    # A mismatched tile sits up to a few % FS off zero in reset, so every
+    # level of the profile counts from the output at the release.
+    release_level = float(np.interp(release, time, y))
     inside = (time >= release) & (time <= end)
-    time, y, flag = time[inside], y[inside], flag[inside]
+    time, y, flag = time[inside], y[inside] - release_level, flag[inside]
 
     flag_time = first_crossing(time, flag, vdd / 2, release, rising=True) - release
     rate_start = level_rate(time, y, 0.2, 0.3, release)
@@ -251,6 +297,7 @@ def trial_half(time, y, flag, release, end, x, vdd, name):
         f"tau_{name}_us":         tau * 1e6,
         f"flag_over_tau_{name}":  flag_time / tau,
         f"rate_ratio_{name}_pct": 100 * (rate_end / rate_start - 1),
+        f"release_level_{name}_pct": 100 * release_level / FULL_SCALE,
     }
     for level in PROFILE_LEVELS:
         local = level_rate(time, y, level - PROFILE_SPAN, level + PROFILE_SPAN, release)
@@ -289,6 +336,22 @@ def trial(time, y, common_mode, flag_pos, flag_neg, halves, x, vdd, window):
 # ------------------------------------------------------------------------------
 
 SAMPLE_LATENCY = 3   # cycles, the sampling edge and two synchroniser stages
+
+
+def trial_flags(time, flag_pos, flag_neg, halves, vdd):
+    """Flag time of each half after its release, in the order of the halves."""
+    require_positive(vdd=vdd)
+    time, flag_pos = check_record(time, flag_pos)
+    _, flag_neg = check_record(time, flag_neg)
+    times = []
+    for name, flag, (release, end) in (("positive", flag_pos, halves[0]), ("negative", flag_neg, halves[1])):
+        if not time[0] <= release < end <= time[-1]:
+            raise MeasurementError(f"{name} half from {release:g} s to {end:g} s is outside the record")
+        rise = first_crossing(time, flag, vdd / 2, release, rising=True)
+        if rise > end:
+            raise MeasurementError(f"the {name} flag rises after the half ends")
+        times.append(rise - release)
+    return times
 
 
 def controller_count(flag_times, period, offset):

@@ -6,7 +6,7 @@ import re
 from pathlib import Path
 
 DEVICES    = {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__nfet_01v8_lvt"}
-PASSIVES   = {"sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po_0p35"}
+PASSIVES   = {"sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__res_high_po_0p35", "sky130_fd_pr__res_xhigh_po_0p35"}
 JUNCTIONS  = ("ad", "as", "pd", "ps")
 
 

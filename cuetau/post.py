@@ -28,21 +28,43 @@ def function_bench(folder):
 
 
 def ramp_bench(folder):
+    """Ramp fit at the word, and the frequency at which the tile's own trial
+    there would leave the controller's count at its target."""
+    from cuetau.calibrate import CLOCK_PERIOD, controller_parameters
+
     wave = read_waveform(folder / "ramp.dat")
-    par = read_parameters(folder / "ramp.par", ("t_pos_start", "t_pos_stop", "t_neg_start",
-                                                "t_neg_stop", "x_pos", "x_neg"))
+    keys = ("t_pos_start", "t_pos_stop", "t_neg_start", "t_neg_stop", "x_pos", "x_neg",
+            "t_release_pos", "t_reset_pos", "t_release_neg", "t_reset_neg", "vdd")
+    par = read_parameters(folder / "ramp.par", keys)
     window_pos = (par["t_pos_start"], par["t_pos_stop"])
     window_neg = (par["t_neg_start"], par["t_neg_stop"])
-    return measure.ramp(wave.scale, wave.real("y"), window_pos, window_neg,
-                        par["x_pos"], par["x_neg"])
+    figures = measure.ramp(wave.scale, wave.real("y"), window_pos, window_neg, par["x_pos"], par["x_neg"])
+
+    halves = ((par["t_release_pos"], par["t_reset_pos"]), (par["t_release_neg"], par["t_reset_neg"]))
+    flag_times = measure.trial_flags(wave.scale, wave.real("ovf_pos"), wave.real("ovf_neg"), halves, par["vdd"])
+    controller = controller_parameters()
+    count = measure.controller_count(flag_times, CLOCK_PERIOD, controller["COUNT_OFFSET"])
+    figures.update({
+        "trial_time_pos_us": flag_times[0] * 1e6,
+        "trial_time_neg_us": flag_times[1] * 1e6,
+        "count":             count,
+        "ugf_own_khz":       measure.self_calibrated(figures["ugf_khz"], count, controller["TARGET"]),
+    })
+    return figures
 
 
 def overflow_bench(folder):
-    up = read_waveform(folder / "overflow_up.dat")
-    down = read_waveform(folder / "overflow_down.dat")
+    """Thresholds and releases at the pins, and thresholds in calibration mode at
+    the pin devices."""
     par = read_parameters(folder / "overflow.par", ("vdd",))
-    return measure.overflow_sweeps(up.real("y"), up.real("ovf_pos"), down.real("y"), down.real("ovf_neg"),
-                                   par["vdd"])
+    figures = {}
+    for prefix, stem, returns in (("", "overflow", True), ("cal_", "overflow_cal", False)):
+        up = read_waveform(folder / f"{stem}_up.dat")
+        down = read_waveform(folder / f"{stem}_down.dat")
+        found = measure.overflow_sweeps((up.scale, up.real("y"), up.real("ovf_pos")),
+                                        (down.scale, down.real("y"), down.real("ovf_neg")), par["vdd"], returns)
+        figures.update({prefix + key: value for key, value in found.items()})
+    return figures
 
 
 def startup_bench(folder):
@@ -131,15 +153,21 @@ def loop_bench(folder):
 
 
 def stability_bench(folder):
+    """Least margins of the core's regulators, the common-mode loop and the
+    overflow comparator's clamp loops, and each loop's own record."""
     regulator_paths = sorted(folder.glob("stability_reg*.dat"))
     cmfb_paths = sorted(folder.glob("stability_cmfb*.dat"))
-    if not regulator_paths or not cmfb_paths:
-        raise DataError(f"{folder}: a stability_reg*.dat or stability_cmfb*.dat file is missing")
+    clamp_paths = sorted(folder.glob("stability_clamp*.dat"))
+    if not regulator_paths or not cmfb_paths or not clamp_paths:
+        raise DataError(f"{folder}: a stability_reg*.dat, stability_cmfb*.dat or stability_clamp*.dat file "
+                        "is missing")
     regulators = {path.stem: two_node_gain(path) for path in regulator_paths}
     cmfb = {path.stem: tian_gain(path) for path in cmfb_paths}
+    clamps = {path.stem: two_node_gain(path) for path in clamp_paths}
 
     figures = measure.stability(list(regulators.values()), list(cmfb.values()))
-    for name, (frequency, gain) in (regulators | cmfb).items():
+    figures["comparator_margin_deg"] = min(measure.phase_margin(frequency, gain) for frequency, gain in clamps.values())
+    for name, (frequency, gain) in (regulators | cmfb | clamps).items():
         figures.update(measure.loop_record(name, frequency, gain))
     return figures
 

@@ -99,9 +99,56 @@ needs about 1.0 to 1.2 V of gate-source voltage at these currents.
 4. Calibration
 ==============
 
+4.1 Calibration mode
+--------------------
+
+The tile's clk pin, which no cell used, is replaced by a cal input. The
+controller drives it with busy, so it is high for the whole search. In
+calibration mode the overflow comparator steers the output pins' own NMOS
+devices into its compare nodes and sends the output mirrors' sinking sense
+copies to the pins instead, so the trial's count follows the current that
+the next stage receives, not a separately drawn copy of it. The next stage
+is idle during the search and sees the sense copies.
+
+.. list-table:: Ports of the tile that changed.
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - cal
+     - in
+     - high during the calibration search (controller busy); low in use
+
+The overflow comparator compares currents in both modes. Each sign has one
+compare node. For the positive flag the node is sunk by the positive output
+device (the pin device in calibration mode, its sense copy otherwise) and
+sourced by the sourcing sense copy of the negative output and by nine
+threshold units copied from the bias cell's threshold current. A
+five-transistor amplifier holds the node at the threshold diode's voltage
+through a clamp device, which takes the excess current. A copy of the
+clamp four times its size, against four threshold units, trips the flag
+when the clamp current falls to one unit, so the threshold is eight units,
+0.9 uA. At the node the balance of currents sets the threshold, and the
+amplifier's offset moves it only through the node's output resistance.
+After a trip two of the nine units are switched off, which keeps the clamp
+off, and a follower holds the node just under the diode voltage so that
+the pin devices stay in saturation. The flag falls again near 79% FS.
+
+In use (cal low) the pins carry the pin devices and the comparator sees the
+sinking sense copies, whose mismatch against the pin devices remains in the
+flag thresholds. In calibration mode only the sourcing copy of the far
+output enters, at a tenth of full scale.
+
+4.2 Count and sequence
+----------------------
+
 The controller has the run input of the second review. Its count offset D
-is 5 cycles: 3 for the sampling edge and the synchroniser and 2 for the
-24.8 ns flag delay at tt.
+is 13 cycles: 3 for the sampling edge and the synchroniser, -2 for the flag,
+which leads the static crossing by 0.5 to 46 ns, and 12 for the trial's
+excess over 1.8 tau at 100 kHz, from its start lag and the fall of its rate
+toward full scale (design note 77). The controller declares the three parts
+as parameters.
 
 The sequence of the plan changed in three places, listed below.
 
@@ -133,13 +180,15 @@ transistors, all made by the command bench that uses it:
 - the DAC's output current at word 0 and at each single-bit word, from
   which every word's current is built;
 - the +-25% open-loop ramps at words 459 and 811 for the offset and loss;
-- the thresholds from slow ramps in unity feedback;
+- the thresholds in calibration mode from slow ramps in unity feedback,
+  and the hysteresis from ramps at the pins that turn back;
 - +-50% trials at words 459 and 811, which bracket midscale and every
-  calibrated word with their lower bits set. Each half's start lag, the
-  bend of its rate near full scale and its time constant at each word come
-  from a least-squares fit of its crossing times from 0.2 to 0.9 FS, and the
-  flag delay against the static threshold is taken linear in the ramp rate
-  between the two words.
+  calibrated word with their lower bits set, run in calibration mode after
+  the ramps at each word. Each half's start lag, the bend of its rate near
+  full scale and its time constant at each word come from a least-squares
+  fit of its crossing times from 0.2 to 0.9 FS, read at the steering
+  switches, and the flag delay against the static threshold is taken
+  linear in the ramp rate between the two words.
 
 5. Known open points
 ====================

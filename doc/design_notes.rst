@@ -881,7 +881,7 @@ the fit reads as loss.
 gives back the phase that the mirror costs (note 38).
 
 38. Series resistors on the integration capacitors
-================================================
+==================================================
 
 *Seen.* Without a series resistor the ramp fit of the new core gave a loss of 0.040
 at tt, 0.054 at ss_cold and 0.043 at ff_hot, and a half reached its flag
@@ -2109,3 +2109,201 @@ sign-off jobs started about 50 runs at once on a 24 GB machine.
 *Fix.* A bench now runs at most two block runs at once, and the model
 bench's transistor trial with the controller beside them. The record was
 run again with six jobs and held at about 9 GB.
+
+75. Overflow comparator on current balance
+==========================================
+
+*Seen.* Over the 20 fixed-seed samples at tt the thresholds scattered by
+16.1% and 9.2% FS sigma (design note 58), and a calibration by the tile's
+own trials landed between 72 and 109 kHz (``doc/records/calibration_mismatch.rst``).
+A tile trips its flag on the voltage offset of a 1/0.15 first stage at a
+66 nA trip current, and the sense copies of the output mirror add 2 to
+4% FS a sign.
+
+*Cause.* A threshold that is set by a voltage offset moves with every
+device in the trip path, and a sense copy at 1 uA differs from the pin
+device by its own mismatch.
+
+*Fix.* Each sign now has one compare node (architecture changes, section
+4.1). The node is sunk by the output device of its sign and sourced by the
+far output's sourcing sense copy and nine 1/16 units copied from the bias
+cell's threshold current through an eight-unit diode. A five-transistor
+amplifier with a one-unit tail holds the node at the diode voltage through
+a clamp, with 0.2 pF from the amplifier's output to the node. Four copies
+of the clamp unit against four threshold units trip the flag when the
+clamp current falls to one unit, so the threshold is eight units. The
+amplifier's offset moves the threshold only through the node's output
+resistance. In calibration mode (cal high) the pin devices sink into the
+nodes and their sinking sense copies drive the pins, so the count follows
+the current that the next stage receives.
+
+Four points were found on the way (overflow and trial benches at tt under
+``signoff sim``):
+
+- Without compensation the clamp loop oscillated at about 700 kHz and the
+  tile's output with it. The 0.2 pF from the amplifier's output to the node
+  sets the loop's dominant pole.
+- Below about 60 nA of clamp current the loop's second pole, which moves
+  with the clamp's gm, falls under its unity gain and the flag chattered
+  after a trip. Two of the nine units now switch off after a trip, which
+  turns the clamp off. The flag falls again at 79.4% FS (overflow bench at
+  tt), above the 67.5% FS of the two units, because the clamp, back on at a
+  low current, passes the detector's unit early.
+- With the clamp off the node fell about 0.3 V and kicked the pin currents
+  by up to 20 nA through the output mirror's drawn coupling between the
+  pin device's drain and its sense copy (7.7 fF). A follower, switched in
+  after a trip and biased by a replica of the threshold diode with an lvt
+  diode on top, now holds the node about 48 mV under the diode voltage.
+  At half that margin one sample of 20 chattered.
+- A clamp of W = 0.42 um against a detector of W = 1.68 um put the
+  thresholds at 87.7% FS at ff_hot and 92.2% FS at ss_cold, because of
+  the narrow-width shift of the threshold voltage. Clamp and detector are
+  now the same 0.5/4 unit, and the thresholds lie within 90.0 to 90.8% FS
+  at the three corners.
+
+Over the 20 samples at tt the sigma is 1.67% and 1.57% FS at the pins and
+1.04% and 0.96% FS in calibration mode (overflow bench under
+``signoff sim``), against 0.3% FS for the rows. The bias cell's threshold
+current alone scatters by about 0.8% FS (design note 23). The clamp loop's
+stability is note 80.
+
+76. Loss and trial count with the current-balance comparator
+============================================================
+
+*Seen.* With the new comparator the ramp bench's loss at the word of
+100 kHz is 0.0226, 0.0214 and 0.0215 at tt, ss_cold and ff_hot, against
+-0.0058, -0.0093 and -0.0037 before, and the trial time over the ramp
+tau rose from about 1.78 to 1.87. At word 653 and tt the old comparator
+gave -0.0085 and the new one 0.0216 on the drawn cells, and -0.0076 and
+0.0094 with every cell as a schematic (ramp bench under ``signoff sim``,
+the old commit in a separate worktree).
+
+*Cause.* The old comparator's summing node and its regulating node moved
+with y (the regulating node from 0.06 to 0.42 V over the ramp). Their
+swing reached the output through the devices' and the drawn mirror's
+capacitance (5.4 fF from the sense copy's drain to the mirror's diode
+node, 5.7 fF to the common-mode sense) and raised the ramp's rate by about
+1.5% between 0.3 and 0.45 FS, which the fit read as a negative loss. The
+new compare nodes stay within a few millivolts of the diode voltage, so
+the ramp shows the tile's own rate: faster for about 1 us after the
+release, then nearly flat. The fit window starts 0.5 us after the release
+and reads the early part as loss.
+
+*Fix.* Open. The loss row is missed at the three corners with the figures
+above, and the calibration's count offset now carries the longer trial
+(note 77). The release of the reset at the common-mode setpoint, which the
+loss over mismatch also needs (design note 65), is the next change.
+
+77. Count offset
+================
+
+*Seen.* The flag of the new comparator leads the static crossing by 40.5
+and 40.4 ns at tt (positive and negative half), 41.0 and 45.9 ns at ss_cold,
+and 42.2 and 0.5 ns at ff_hot, at the calibrated word (calibration bench
+under ``signoff sim``). With the old offset of 5 cycles the trial
+counted 575 at word 653, 102.9 kHz, and with the loss of note 76 the trial
+runs 1.87 tau.
+
+*Cause.* The amplifier's 0.2 pF draws current from the node while its
+output falls with the clamp current, so the clamp reaches its trip current
+before the node's balance does. The start lag of 50 to 80 ns and the fall
+of the rate toward full scale lengthen each half.
+
+*Fix.* The count offset is now built from three parameters of the
+controller: the sampling edge and the synchroniser (3 cycles), the flag
+delay (-2 cycles, the middle of the measured range) and the trial's excess
+over 1.8 tau at 100 kHz (12 cycles), 13 in all. The 13 cycles put the ramp
+bench's trial count at 573 at 100 kHz at tt. The flag delay row holds each
+measured delay within 30 ns of the -20 ns that the offset assumes. The
+negative half at ff_hot, whose flag barely leads, is not yet explained.
+
+78. Trial read from its release level
+=====================================
+
+*Seen.* In 12 of 20 mismatch samples the calibration bench stopped with
+"above 2.5e-08 already" at a release (``doc/records/calibration_mismatch.rst``):
+the output in reset scatters by 39.5 nA sigma over the samples, and the
+trial's rate profile started at 0.025 FS from zero.
+
+*Fix.* The trial measurement now reads every level of a half from the
+output at its release, and reports that release level. A test runs the same
+halves on levels 5% FS above and below zero and gets the same flag times,
+lags, taus and profile. In calibration mode the trial bench reads y at the
+two switches that steer the pin devices into the comparator, because the
+pins then carry the sense copies.
+
+79. Stability bench time
+========================
+
+*Seen.* The stability bench took about 700 s at tt and 820 s at ss_cold,
+almost all of it in operating points: ngspice solves one before every ac
+analysis, 48 a run, and every direct Newton attempt failed before gmin
+stepping found the point.
+
+*Fix.* The direct attempt is skipped (noopiter), KLU factors the matrix,
+the extra operating point at y = 0 before each point is dropped (each
+point starts from zero anyway), the regulator sweeps run from 100 kHz to
+100 MHz and the common-mode sweep from 1 kHz to 10 MHz, a decade clear of
+every crossover, and each pair of ac plots is freed once written. On the
+same cells the bench's CPU time fell by 45% at tt, 33% at ss_cold and 21%
+at ff_hot, and every margin and crossover was the same to the printed
+precision (paired runs under ``signoff sim``).
+
+80. Clamp loop margin near the trip
+===================================
+
+*Seen.* The clamp loop of each compare node is a two-stage Miller loop
+whose second stage, the clamp, runs from 1.9 uA on the far side to one
+threshold unit, 0.11 uA, at the trip. With the 0.2 pF alone the margin at
+1.0 uA was 46.5 deg at tt, with its crossover at 3.2 MHz, because the
+Miller capacitor's zero lies in the right half plane. Two-node return
+ratios in the stability bench (signoff sim, compare node and amplifier
+output) then gave the figures below for a series resistor with the
+capacitor. The clamp carries 1.0 uA at y = 0, 1.8 uA at -0.75 FS and
+0.26 uA at +0.75 FS, the last point below the release.
+
+.. list-table:: Least clamp loop margin against the series resistor, degrees.
+   :header-rows: 1
+
+   * - Resistor
+     - tt, 1.0 and 1.8 uA
+     - tt, 0.26 uA
+     - ss_cold, 0.26 uA
+     - ff_hot, 0.26 uA
+   * - none
+     - 46.5 and 49.8
+     - not run
+     - not run
+     - not run
+   * - 250 kohm
+     - 72.7 and 71.3
+     - 33.2
+     - 16.6
+     - 46.4
+   * - 1 Mohm
+     - 24.7 and 19.6
+     - 49.3
+     - 23.9
+     - not run
+   * - 2 Mohm
+     - 10.0 and 6.6
+     - 67.6
+     - not run
+     - not run
+
+*Cause.* The zero that the resistor places must sit near 1/gm of the
+clamp, and the clamp's gm spans a factor of about 15 over its range. At low
+current the pole splitting, which needs the clamp's gm, fades, and two
+poles fall below the crossover. Near the trip the loop rings, and at
+ss_cold the trial's y, read at the pin devices, shows it: the positive half
+falls to 0.209 nA/ns from 0.85 to 0.9 FS against 0.223 nA/ns from 0.8 to
+0.85 FS, so the trial rate ratio reads -10.2% there.
+
+*Fix.* Open. The comparator keeps 250 kohm (0.35 x 250 um of
+res_high_po), which holds 67 deg or more from 1.0 to 1.8 uA at the three
+corners. The transient benches trip once and cleanly at every corner and in
+every sample, and the calibration holds. A resistor that follows the
+clamp's gm, or a floor on the clamp current with the detector above it,
+would hold the margin down to the trip; the second costs hysteresis,
+because the units switched off after a trip must exceed the detector's
+current.

@@ -658,3 +658,118 @@ The reviewer found no fault in the search length (0.62 ms at most, about
 the longer hold, the trial words against the 459 to 811 bracket, the flag
 delay extrapolated in rate, the reset level on the summed count, and the
 lower five DAC bits.
+
+8. Review of the calibration mode and the current-balance comparator
+====================================================================
+
+The plan change under review is the calibration mode of the overflow
+comparator, with the tile's cal input driven by the controller's busy
+output, and the comparator that sets its thresholds by a current balance
+(architecture changes, section 4.1). The first two rows are the faults that
+led to the change. The reviewer worked the cases H1 to H8 from the
+specification and the changed plan alone, and assumed an Avt of
+5.46 mV um for nfet_01v8, Cox near 8.3 fF/um2 and n = 1.3 where the plan
+gives no figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H0a
+     - Calibrated by its own trials, a tile with mismatch lands between
+       72 and 109 kHz: the thresholds scatter by 16.1% and 9.2% FS sigma,
+       from the first stage's voltage offset at a 66 nA trip current and
+       from the sense copies.
+     - serious
+     - Current-balance compare nodes, and in calibration mode the pin
+       devices themselves in the comparator (design note 75).
+     - ugf_mismatch_self over 20 samples at tt; calibration_threshold and
+       its mismatch rows; overflow_mismatch rows.
+   * - H0b
+     - A trial on a tile whose output in reset sits 40 to 90 nA off zero
+       stops the measurement at its first profile level.
+     - serious
+     - Every level of a half is read from the output at its release
+       (design note 78).
+     - test of the trial on release levels 5% FS above and below zero.
+   * - H1
+     - The threshold reference is not budgeted. Each comparator copies one
+       diode, so a relative error of the bias cell's threshold current and
+       of the diode against the units moves both thresholds and the
+       calibrated frequency together, 1.1 to 3.1% at one sigma for the
+       unit sizes assumed.
+     - serious
+     - The diode is eight 1/16 units and each compare node nine, so a unit
+       pair matches to about 0.6%. The bias cell's 0.8% FS remains, and
+       the calibration-mode sigma is 1.04% and 0.96% FS over 20 samples.
+       The rows at 0.3% FS stay missed.
+     - calibration_threshold_mismatch rows; ugf_mismatch_self.
+   * - H2
+     - The far output's sourcing copy against the real far pin current
+       at 0.1 uA adds about 0.57% FS a sign.
+     - minor
+     - Accepted. It is part of the 1.0% FS calibration-mode sigma.
+     - calibration_threshold_mismatch rows.
+   * - H3
+     - The count offset of 5 cycles is stale for the new comparator's
+       flag delay.
+     - serious
+     - The flag leads the static crossing by 0.5 to 46 ns. The offset is
+       now built from the latency, a flag delay of -2 cycles and the
+       trial's excess of 12 cycles over 1.8 tau (design note 77).
+     - flag_delay row at every corner; ugf_calibrated and ugf_self.
+   * - H4
+     - 22.5% FS of hysteresis releases the flags near 67.5% FS: a DC
+       sweep from the far side would read the release, the model would
+       miss the flag's fall, and a 0.95 FS sine keeps the flag up longer.
+     - minor
+     - The overflow bench ramps out from zero and back, and reads the
+       threshold on the rise and the release on the fall, 79.4% FS at tt
+       (11% FS of hysteresis). The model takes the hysteresis from that
+       run. A hysteresis on the detector alone leaves the clamp loop at low
+       current after a trip, where it chattered.
+     - overflow bench; model test of the release level.
+   * - H5
+     - After a trip the amplifier must slew the clamp's gate back before
+       the flag can fall, 4.7 to 84 us for large clamp devices, against
+       the 6 us reset hold.
+     - minor
+     - The clamp and its copies are 0.5/4 units, about 90 fF with the
+       0.2 pF, slewed by 0.11 uA. Every trial's halves start with their
+       flag low.
+     - calibration and model benches (trials at three words a corner);
+       logic bench (wrong flag).
+   * - H6
+     - The clamp loop's stability and the amplifier's headroom are not
+       stated. As the clamp current approaches zero its phase margin does.
+     - minor
+     - A 250 kohm resistor in series with the 0.2 pF moves the Miller
+       zero. The clamp loops are probed at 1.0, 1.8 and 0.26 uA: 67 deg
+       or more at the first two, 17 to 46 deg at 0.26 uA, where the loop
+       rings before the trip (design note 80). Open.
+     - stability_comparator at every corner (missed).
+   * - H7
+     - The CPU budget is over before the mismatch trials are added.
+     - minor
+     - The mismatch trial runs in the ramp bench after the ramps of each
+       sample, and the model and calibration benches take their trials
+       from their ramp runs.
+     - CI time of the clean-clone run.
+   * - H8
+     - It is not stated when cal is high. With cal low in a trial the old
+       spread returns; with cal high in use the pins carry the copies.
+     - minor
+     - busy, which drives cal, is high for the whole search and low when
+       idle, done or stopped with error. The trial and ramp benches drive
+       cal high for their trials and every other bench low.
+     - logic bench; model bench (cal from busy).
+
+The reviewer found no fault in the steering switches' headroom at ss_cold
+and ff_hot, the coupling of a trip into the pins when the node is held, an
+undefined busy at power-up (the core is held in reset), cal falling at the
+end of a search, or the comparator's power.

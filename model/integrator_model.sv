@@ -58,6 +58,8 @@ module integrator_model #(
   real lag_neg         = 0.0;
   real th_pos          = TH_POS;
   real th_neg          = TH_NEG;
+  real hyst_pos        = 0.0;
+  real hyst_neg        = 0.0;
   real flag_delay_pos  = FLAG_DELAY;
   real flag_delay_neg  = FLAG_DELAY;
   real flag_slope_pos  = 0.0;
@@ -234,8 +236,9 @@ module integrator_model #(
     end
   endtask
 
-  // A flag falls at once when y is back inside its threshold and not on its
-  // way out through it within the flag's lead
+  // A flag falls at once when y is back inside its release level, the
+  // threshold less the hysteresis, and not on its way out through the
+  // threshold within the flag's lead
   function automatic bit heading_out(input real level, input real rise, input real delay);
     if (rise == 0.0 || (level - y) / rise < 0.0)
       return 1'b0;
@@ -245,12 +248,12 @@ module integrator_model #(
   task automatic release_flags(input real u, input real r);
     real rise;
     rise = rst_held ? 0.0 : slope(y, u, r);
-    if (armed_pos && y < th_pos && !heading_out(th_pos, rise, flag_delay(1'b0, r))) begin
+    if (armed_pos && y < th_pos - hyst_pos && !heading_out(th_pos, rise, flag_delay(1'b0, r))) begin
       armed_pos  = 1'b0;
       pos_ticket = pos_ticket + 1;
       ovf_pos    = 1'b0;
     end
-    if (armed_neg && y > -th_neg && !heading_out(-th_neg, rise, flag_delay(1'b1, r))) begin
+    if (armed_neg && y > -(th_neg - hyst_neg) && !heading_out(-th_neg, rise, flag_delay(1'b1, r))) begin
       armed_neg  = 1'b0;
       neg_ticket = neg_ticket + 1;
       ovf_neg    = 1'b0;

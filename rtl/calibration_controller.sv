@@ -5,9 +5,12 @@
 
 `timescale 1ns/1ps
 
-// COUNT_OFFSET covers the sampling edge and the two synchroniser stages
-// (3 cycles) and the nominal flag delay, 24.8 ns at tt in the calibration
-// bench's trial at word 704, rounded to 2 cycles.
+// COUNT_OFFSET removes from each half the sampling edge and the two
+// synchroniser stages (3 cycles), the flag delay against the static
+// threshold (the flag leads by 0.5 to 46 ns over the corners and halves,
+// 20 ns taken) and the trial's excess over 1.8 tau at 100 kHz from its start
+// lag and the fall of its rate toward full scale. The sum, 13 cycles, puts
+// the ramp bench's trial count at 573 at 100 kHz at tt.
 //
 // The tuning current is zero for about 24 us after the supply ramp, so no
 // search begins within HOLDOFF_CYCLES of the release of rst_n. The reset is
@@ -17,7 +20,9 @@ module calibration_controller #(
   parameter int RESET_CYCLES   = 600,
   parameter int TARGET         = 573,
   parameter int TIMEOUT        = 2047,
-  parameter int COUNT_OFFSET   = 5
+  parameter int FLAG_DELAY     = -2,
+  parameter int TRIAL_EXCESS   = 12,
+  parameter int COUNT_OFFSET   = 3 + FLAG_DELAY + TRIAL_EXCESS
 ) (
   input  logic       clk,
   input  logic       rst_n,

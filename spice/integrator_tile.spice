@@ -5,7 +5,7 @@
 * below are estimates for the schematic and are dropped once the cells that
 * they join are drawn and extracted.
 
-.subckt integrator_tile vdd vss ibias clk rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
+.subckt integrator_tile vdd vss ibias cal rst d0 d1 d2 d3 d4 d5 d6 d7 d8 d9
 + inp inn outp outn ovf_pos ovf_neg
 
 * ----------------------------------------------------------------------------
@@ -16,10 +16,11 @@ xdac   vdd vss iref d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 itl itr itx         tuning_dac
 xcore  vdd vss ib rst ilp iln irp irn itl itr itx yl yr               integrator_core
 xinp   vdd inp ilp irn                                                input_mirror
 xinn   vdd inn iln irp                                                input_mirror
-xoutp  vdd vss yl outp cms ovsp ovkp                                  output_mirror
-xoutn  vdd vss yr outn cms ovsn ovkn                                  output_mirror
+xoutp  vdd vss yl op cms ovsp ovkp                                    output_mirror
+xoutn  vdd vss yr on cms ovsn ovkn                                    output_mirror
 xcmfb  vdd vss rst cms ir ilp irp                                     cmfb
-xovf   vdd vss clk ovsp ovkn ovkp ovsn ith ovf_pos ovf_neg            overflow_comparator
+xovf   vdd vss cal op on ovsp ovsn ovkp ovkn ith outp outn ovf_pos ovf_neg
++      overflow_comparator
 
 * ----------------------------------------------------------------------------
 * Estimated wire capacitance
@@ -38,4 +39,6 @@ Cw_ovsp ovsp vss 20f
 Cw_ovsn ovsn vss 20f
 Cw_ovkp ovkp vss 20f
 Cw_ovkn ovkn vss 20f
+Cw_op   op   vss 10f
+Cw_on   on   vss 10f
 .ends integrator_tile

@@ -1,155 +1,141 @@
 * ============================================================================
-* overflow_comparator.spice        overflow flags from the output copies
+* overflow_comparator.spice        current-balance overflow flags
 * ============================================================================
 
-.subckt overflow_comparator vdd vss clk ipa ina ipb inb ith ovf_pos ovf_neg
-* clk is not used. Both flags are continuous-time.
+.subckt overflow_comparator vdd vss cal op on ovsp ovsn ovkp ovkn ith outp outn ovf_pos ovf_neg
 
 * ============================================================================
-* Threshold chain
+* Threshold sources
 * ============================================================================
-XPD0C    ith    ith    xpd0y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XPD0     xpd0y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XPD1C    ith    ith    xpd1y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XPD1     xpd1y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XPD2C    ith    ith    xpd2y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XPD2     xpd2y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XPD3C    ith    ith    xpd3y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XPD3     xpd3y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XPD4C    ith    ith    xpd4y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XPD4     xpd4y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XPD5C    ith    ith    xpd5y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XPD5     xpd5y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XPCC     vb     ith    xpcy   vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XPC      xpcy   ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XTC0     vb     vb     gth    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
-XTC1     vb     vb     gth    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
-XTC2     vb     vb     gth    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
-XTD      gth    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
+* Eight long units a bank at 0.11 uA each keep gm/I near 8, so a bank pair
+* matches to about 0.6%. Each compare node is held at the diode voltage,
+* so the copies see the diode's own drain voltage.
+XTD0     ith     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold diode unit
+XTD1     ith     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold diode unit
+XTD2     ith     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold diode unit
+XTD3     ith     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold diode unit
+XTD4     ith     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold diode unit
+XTD5     ith     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold diode unit
+XTD6     ith     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold diode unit
+XTD7     ith     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold diode unit
+XTP0     ovsn    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTP1     ovsn    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTP2     ovsn    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTP3     ovsn    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTP4     ovsn    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTP5     ovsn    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTP6     ovsn    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTP7     hp7     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ switched copy unit
+XHP7     ovsn    ovf_pos hp7    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ opens on a trip
+XTP8     hp8     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ switched copy unit
+XHP8     ovsn    ovf_pos hp8    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ opens on a trip
+XTN0     ovsp    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTN1     ovsp    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTN2     ovsp    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTN3     ovsp    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTN4     ovsp    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTN5     ovsp    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTN6     ovsp    ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold copy unit
+XTN7     hn7     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ switched copy unit
+XHN7     ovsp    ovf_neg hn7    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ opens on a trip
+XTN8     hn8     ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ switched copy unit
+XHN8     ovsp    ovf_neg hn8    vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ opens on a trip
 
 * ============================================================================
-* Reference node
+* Positive compare node (ovsn), ovf_pos
 * ============================================================================
-* Replica of a summing node at zero net input, shared by both comparators.
-XRG      vdd    vb     sr     vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
-XRS      sr     gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=6    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched pair, 66 nA
+* The node sums the threshold and the sourcing copy of the other side against
+* the sinking current. While cal is high the pin device itself sinks here and
+* the sense copy drives the pin.
+XSPR     outp    calb    op     vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pin device to the pin
+XSPC     ovsn    cal     op     vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pin device to the compare node
+XSPK     outp    cal     ovkp   vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ sense copy to the pin
+XSPS     ovsn    calb    ovkp   vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ sense copy to the compare node
+
+* Clamp loop, holds the node at the threshold diode voltage
+XPAT     tp      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ tail, one threshold unit, sets the loop bandwidth
+XPA1     ap      ovsn    tp     tp   sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ input on the node
+XPA2     gp      ith     tp     tp   sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ input on the reference
+XPAD     ap      ap      vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load diode
+XPAM     gp      ap      vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load mirror
+XPC      ovsn    gp      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit, weak so the detector trips near zero
+XPCC     gp      zp      sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 $ Miller cap, about 0.2 pF, across the clamp
+XPRZ     zp      ovsn    vss sky130_fd_pr__res_high_po_0p35 l=250 $ 250 kohm, moves the Miller zero off the right half plane
+XPHG     phg     qp      vg     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ gate to the hold level on a trip
+XPHO     phg     qp      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ gate off otherwise
+XPHF     vdd     phg     ovsn   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ hold, a quarter of the replica
+
+* Clamp current detector and flag buffer
+XPDN0    fp      gp      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit copy
+XPDN1    fp      gp      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit copy
+XPDN2    fp      gp      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit copy
+XPDN3    fp      gp      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit copy
+XPDL0    fp      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load unit
+XPDL1    fp      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load unit
+XPDL2    fp      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load unit
+XPDL3    fp      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load unit
+XPIN     qp      fp      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ inverter
+XPIP     qp      fp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ inverter
+XPON     ovf_pos qp      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ inverter
+XPOP     ovf_pos qp      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ inverter
 
 * ============================================================================
-* Comparator A, ovf_pos
+* Negative compare node (ovsp), ovf_neg
 * ============================================================================
-* Summing node and its regulation. The tie puts both ports on one node.
-* Its supply is limited to 0.6 uA, so the node drops out of regulation
-* only when y is more than 0.35 FS below this threshold. The long trim
-* devices gain on the units from ff_hot to ss_cold, which cancels most of the
-* threshold's own corner slope (1.9% FS over the corners with one trim
-* device, 0.6% with two, overflow bench on the drawn cells).
-XAS0     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAS1     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAS2     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAS3     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAS4     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAK0     ina    gth    ak     vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two stacked units, 75 nA
-XAK1     ak     gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lower unit of the stack
-XAB0     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.2  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 75 nA, rises from ff to ss against the units
-XAB1     ina    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.2  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ second trim device
-XAG      da     vb     ina    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
-XAL0C    da     ith    xal0y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XAL0     xal0y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XAL1C    da     ith    xal1y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XAL1     xal1y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XAL2C    da     ith    xal2y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XAL2     xal2y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XAL3C    da     ith    xal3y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XAL3     xal3y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XAJ      ipa    vdd    ina    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ triode tie of the port pair
+* The node sums the threshold and the sourcing copy of the other side against
+* the sinking current. While cal is high the pin device itself sinks here and
+* the sense copy drives the pin.
+XSNR     outn    calb    on     vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pin device to the pin
+XSNC     ovsp    cal     on     vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ pin device to the compare node
+XSNK     outn    cal     ovkn   vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ sense copy to the pin
+XSNS     ovsp    calb    ovkn   vss  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58   as=0.58   pd=4.58   ps=4.58   $ sense copy to the compare node
 
-* Three preamplifier stages, then a differential to single-ended output
-XAT10    t1a    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAT11    t1a    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAI1P    m1a    ina    t1a    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XAI1N    p1a    sr     t1a    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XAD1P    p1a    p1a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XAD1N    m1a    m1a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XAX1P    p1a    m1a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XAX1N    m1a    p1a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XAT20    t2a    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAT21    t2a    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAI2P    m2a    p1a    t2a    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XAI2N    p2a    m1a    t2a    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XAD2P    p2a    p2a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XAD2N    m2a    m2a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XAX2P    p2a    m2a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XAX2N    m2a    p2a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XAT30    t3a    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAT31    t3a    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XAI3P    m3a    p2a    t3a    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XAI3N    p3a    m2a    t3a    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XAD3P    p3a    p3a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XAD3N    m3a    m3a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XAX3P    p3a    m3a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XAX3N    m3a    p3a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XAPO     oa     m3a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ copy of the load diode
-XAPR     ra     p3a    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ copy of the load diode
-XANR     ra     ra     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ short mirror
-XANO     oa     ra     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ short mirror
-XAVN     qa     oa     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum inverter
-XAVP     qa     oa     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum inverter
-XAWN     ovf_pos qa     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum inverter
-XAWP     ovf_pos qa     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum inverter
+* Clamp loop, holds the node at the threshold diode voltage
+XNAT     tn      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ tail, one threshold unit, sets the loop bandwidth
+XNA1     an      ovsp    tn     tn   sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ input on the node
+XNA2     gn      ith     tn     tn   sky130_fd_pr__pfet_01v8 w=2    l=1    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ input on the reference
+XNAD     an      an      vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load diode
+XNAM     gn      an      vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load mirror
+XNC      ovsp    gn      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit, weak so the detector trips near zero
+XNCC     gn      zn      sky130_fd_pr__cap_mim_m3_1 w=10 l=10 mult=1 $ Miller cap, about 0.2 pF, across the clamp
+XNRZ     zn      ovsp    vss sky130_fd_pr__res_high_po_0p35 l=250 $ 250 kohm, moves the Miller zero off the right half plane
+XNHG     nhg     qn      vg     vdd  sky130_fd_pr__pfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ gate to the hold level on a trip
+XNHO     nhg     qn      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ gate off otherwise
+XNHF     vdd     nhg     ovsp   vss  sky130_fd_pr__nfet_01v8_lvt w=0.5  l=2    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ hold, a quarter of the replica
+
+* Clamp current detector and flag buffer
+XNDN0    fn      gn      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit copy
+XNDN1    fn      gn      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit copy
+XNDN2    fn      gn      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit copy
+XNDN3    fn      gn      vss    vss  sky130_fd_pr__nfet_01v8 w=0.5  l=4    ad=0.145  as=0.145  pd=1.58   ps=1.58   $ clamp unit copy
+XNDL0    fn      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load unit
+XNDL1    fn      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load unit
+XNDL2    fn      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load unit
+XNDL3    fn      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ load unit
+XNIN     qn      fn      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ inverter
+XNIP     qn      fn      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ inverter
+XNON     ovf_neg qn      vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ inverter
+XNOP     ovf_neg qn      vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ inverter
 
 * ============================================================================
-* Comparator B, ovf_neg
+* Hold level
 * ============================================================================
-XBS0     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBS1     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBS2     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBS3     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBS4     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBK0     ipb    gth    bk     vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two stacked units, 75 nA
-XBK1     bk     gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lower unit of the stack
-XBB0     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.2  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ 75 nA, rises from ff to ss against the units
-XBB1     ipb    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=5.2  ad=0.29   as=0.29   pd=2.58   ps=2.58   $ second trim device
-XBG      db     vb     ipb    vss  sky130_fd_pr__nfet_01v8 w=4    l=1    ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide, low VGS, weak inversion
-XBL0C    db     ith    xbl0y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XBL0     xbl0y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XBL1C    db     ith    xbl1y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XBL1     xbl1y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XBL2C    db     ith    xbl2y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XBL2     xbl2y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XBL3C    db     ith    xbl3y  vdd  sky130_fd_pr__pfet_01v8 w=4    l=0.5  ad=1.16   as=1.16   pd=8.58   ps=8.58   $ wide short self cascode
-XBL3     xbl3y  ith    vdd    vdd  sky130_fd_pr__pfet_01v8 w=2    l=8    ad=0.58   as=0.58   pd=4.58   ps=4.58   $ long L unit, 0.15 uA
-XBJ      inb    vdd    ipb    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ triode tie of the port pair
-XBT10    t1b    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBT11    t1b    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBI1P    m1b    ipb    t1b    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XBI1N    p1b    sr     t1b    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XBD1P    p1b    p1b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XBD1N    m1b    m1b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XBX1P    p1b    m1b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XBX1N    m1b    p1b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XBT20    t2b    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBT21    t2b    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBI2P    m2b    p1b    t2b    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XBI2N    p2b    m1b    t2b    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XBD2P    p2b    p2b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XBD2N    m2b    m2b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XBX2P    p2b    m2b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XBX2N    m2b    p2b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XBT30    t3b    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBT31    t3b    gth    vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=2    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ matched unit, 0.15 uA
-XBI3P    m3b    p2b    t3b    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XBI3N    p3b    m2b    t3b    vss  sky130_fd_pr__nfet_01v8 w=1    l=0.15 ad=0.29   as=0.29   pd=2.58   ps=2.58   $ short, low capacitance
-XBD3P    p3b    p3b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XBD3N    m3b    m3b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ short diode load
-XBX3P    p3b    m3b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XBX3N    m3b    p3b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.36 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ cross load, 0.58 of diode
-XBPO     ob     m3b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ copy of the load diode
-XBPR     rb     p3b    vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.5  l=0.25 ad=0.145  as=0.145  pd=1.58   ps=1.58   $ copy of the load diode
-XBNR     rb     rb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ short mirror
-XBNO     ob     rb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ short mirror
-XBVN     qb     ob     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum inverter
-XBVP     qb     ob     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum inverter
-XBWN     ovf_neg qb     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum inverter
-XBWP     ovf_neg qb     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ minimum inverter
+* A replica of the threshold diode at one unit, with an lvt diode on top.
+* After a trip the hold follower, a quarter of that diode, keeps the compare
+* node about 50 mV under the diode voltage, so the node does not swing into
+* the pin devices and the next stage through their coupling.
+XB1      nb      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ unit into the sink diode
+XB2      nb      nb      vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ sink diode
+XR1      vr      vr      vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ threshold diode replica
+XR3      vg      ith     vdd    vdd  sky130_fd_pr__pfet_01v8 w=1    l=16   ad=0.29   as=0.29   pd=2.58   ps=2.58   $ unit into the lvt diode
+XR2      vg      vg      vr     vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=1    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ lvt diode
+XR4      vr      nb      vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two units out of the replica
+XR5      vr      nb      vss    vss  sky130_fd_pr__nfet_01v8 w=1    l=4    ad=0.29   as=0.29   pd=2.58   ps=2.58   $ two units out of the replica
+
+* ============================================================================
+* Mode
+* ============================================================================
+XMN      calb    cal     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42   ps=1.42   $ inverter
+XMP      calb    cal     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26   ps=2.26   $ inverter
 
 .ends overflow_comparator

@@ -30,6 +30,8 @@ task automatic read_settings();
   take("lag_neg",        tile.lag_neg);
   take("th_pos",         tile.th_pos);
   take("th_neg",         tile.th_neg);
+  take("hyst_pos",       tile.hyst_pos);
+  take("hyst_neg",       tile.hyst_neg);
   take("flag_delay_pos", tile.flag_delay_pos);
   take("flag_delay_neg", tile.flag_delay_neg);
   take("flag_slope_pos", tile.flag_slope_pos);

@@ -76,6 +76,22 @@ def test_trial_known_halves():
     assert found["common_mode_neg_ua"] == pytest.approx(0.51)
 
 
+@pytest.mark.parametrize("level", [0.05, -0.05])
+def test_trial_read_from_release_level(level):
+    # the same halves on a reset level 5% FS off zero, flags unchanged
+    time, y, common_mode, flag_pos, flag_neg, halves = trial_record()
+    reference = measure.trial(time, y, common_mode, flag_pos, flag_neg, halves, X_TRIAL, VDD, WINDOW)
+    shifted = measure.trial(time, y + level * FULL_SCALE, common_mode, flag_pos, flag_neg, halves,
+                            X_TRIAL, VDD, WINDOW)
+    for key, value in reference.items():
+        if key.startswith("release_level"):
+            continue
+        assert shifted[key] == pytest.approx(value, rel=1e-6, abs=1e-9), key
+    assert shifted["release_level_pos_pct"] == pytest.approx(100 * level)
+    assert shifted["release_level_neg_pct"] == pytest.approx(-100 * level)
+    assert reference["release_level_pos_pct"] == pytest.approx(0)
+
+
 def test_trial_straight_ramp():
     time, y, common_mode, flag_pos, flag_neg, halves = trial_record(fall_pos=0, fall_neg=0)
     found = measure.trial(time, y, common_mode, flag_pos, flag_neg, halves, X_TRIAL, VDD, WINDOW)
@@ -318,12 +334,26 @@ def test_self_calibrated_frequency():
 
 
 def test_controller_parameters_from_rtl():
-    assert calibrate.controller_parameters() == {"TARGET": 573, "COUNT_OFFSET": 5}
+    found = calibrate.controller_parameters()
+    assert found["TARGET"] == 573
+    assert found["COUNT_OFFSET"] == 3 + found["FLAG_DELAY"] + found["TRIAL_EXCESS"]
+
+
+def test_controller_parameters_signed(tmp_path, monkeypatch):
+    rtl = tmp_path / "controller.sv"
+    rtl.write_text("parameter int TARGET = 573,\nparameter int FLAG_DELAY = -2,\n"
+                   "parameter int TRIAL_EXCESS = 7,\nparameter int COUNT_OFFSET = 3 + FLAG_DELAY + TRIAL_EXCESS\n")
+    monkeypatch.setattr(calibrate, "CONTROLLER", rtl)
+    assert calibrate.controller_parameters() == {"TARGET": 573, "FLAG_DELAY": -2, "TRIAL_EXCESS": 7,
+                                                 "COUNT_OFFSET": 8}
 
 
 @pytest.mark.parametrize("text", ["", "parameter int TARGET = 573,\n",
-                                  "parameter int TARGET = 573,\nparameter int COUNT_OFFSET = 5,\n"
-                                  "parameter int COUNT_OFFSET = 6\n"])
+                                  "parameter int TARGET = 573,\nparameter int FLAG_DELAY = 1,\n"
+                                  "parameter int TRIAL_EXCESS = 2,\nparameter int COUNT_OFFSET = 5\n",
+                                  "parameter int TARGET = 573,\nparameter int FLAG_DELAY = 1,\n"
+                                  "parameter int FLAG_DELAY = 2,\nparameter int TRIAL_EXCESS = 2,\n"
+                                  "parameter int COUNT_OFFSET = 3 + FLAG_DELAY + TRIAL_EXCESS\n"])
 def test_controller_parameters_garbled(tmp_path, monkeypatch, text):
     rtl = tmp_path / "controller.sv"
     rtl.write_text(text)

@@ -127,44 +127,85 @@ def flag(y, threshold, rising_up):
 
 
 def overflow_sweeps(order=1):
-    up = np.linspace(0.7, 1.2, 51)[::order] * FULL_SCALE
-    down = np.linspace(-0.7, -1.2, 51)[::order] * FULL_SCALE
-    return up, flag(up, 1.05 * FULL_SCALE, True), down, flag(down, -0.95 * FULL_SCALE, False)
+    """Ramps from 0.7 to 1.2 FS in 50 us, in time order."""
+    time = np.linspace(0, 50e-6, 501)
+    up = np.linspace(0.7, 1.2, 501)[::order] * FULL_SCALE
+    down = -up
+    return ((time, up, flag(up, 1.05 * FULL_SCALE, True)),
+            (time, down, flag(down, -0.95 * FULL_SCALE, False)))
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_overflow_thresholds(order):
-    figures = measure.overflow_sweeps(*overflow_sweeps(order), VDD)
-    assert figures["positive_pct"] == pytest.approx(105.0, rel=1e-9)
-    assert figures["negative_pct"] == pytest.approx(95.0, rel=1e-9)
+def test_overflow_thresholds():
+    figures = measure.overflow_sweeps(*overflow_sweeps(), VDD)
+    assert figures["positive_pct"] == pytest.approx(105.0, rel=1e-6)
+    assert figures["negative_pct"] == pytest.approx(95.0, rel=1e-6)
+
+
+def test_overflow_release_on_the_way_back():
+    time = np.linspace(0, 70e-6, 701)
+    level = np.interp(time, [0, 40e-6, 70e-6], [0.7, 1.2, 0.5]) * FULL_SCALE
+    back = time > 40e-6
+    flag_pos = np.where(back, flag(level, 0.85 * FULL_SCALE, True), flag(level, 1.05 * FULL_SCALE, True))
+    flag_neg = np.where(back, flag(-level, -0.75 * FULL_SCALE, False), flag(-level, -0.95 * FULL_SCALE, False))
+    figures = measure.overflow_sweeps((time, level, flag_pos), (time, -level, flag_neg), VDD, returns=True)
+    assert figures["positive_pct"] == pytest.approx(105.0, rel=1e-6)
+    assert figures["positive_release_pct"] == pytest.approx(85.0, rel=1e-6)
+    assert figures["negative_pct"] == pytest.approx(95.0, rel=1e-6)
+    assert figures["negative_release_pct"] == pytest.approx(75.0, rel=1e-6)
+
+    # a release outside the threshold, as with swapped releases, fails
+    flag_pos = np.where(back, flag(level, 1.1 * FULL_SCALE, True), flag(level, 1.05 * FULL_SCALE, True))
+    with pytest.raises(MeasurementError, match="inside"):
+        measure.overflow_sweeps((time, level, flag_pos), (time, -level, flag_neg), VDD, returns=True)
+
+
+def test_overflow_reversed_ramps_fail():
+    # ramps back toward zero would read each flag on its fall
+    with pytest.raises(MeasurementError, match="falls"):
+        measure.overflow_sweeps(*overflow_sweeps(-1), VDD)
+
+
+def test_overflow_disturbance_at_the_trip():
+    # y steps back by 3% FS once the flag leaves zero, as a trip moves the pin devices
+    (time, up, flag_pos), down = overflow_sweeps()
+    up = np.where(flag_pos > measure.QUIET_LEVEL * VDD, up - 0.03 * FULL_SCALE, up)
+    figures = measure.overflow_sweeps((time, up, flag_pos), down, VDD)
+    assert figures["positive_pct"] == pytest.approx(105.0, rel=1e-6)
+
+
+def test_overflow_flag_up_from_the_start_fails():
+    (time, up, _), down = overflow_sweeps()
+    early = np.where(time > 0.5e-6, VDD, VDD / 4)
+    with pytest.raises(MeasurementError, match="settle"):
+        measure.overflow_sweeps((time, up, early), down, VDD)
 
 
 def test_overflow_swapped_flags():
     # pins swapped: each sweep records the other sign's flag, which stays low there
-    up, _, down, _ = overflow_sweeps()
-    wrong_up = flag(up, -0.95 * FULL_SCALE, False)
-    wrong_down = flag(down, 1.05 * FULL_SCALE, True)
+    (time, up, _), (_, down, _) = overflow_sweeps()
     with pytest.raises(MeasurementError):
-        measure.overflow_sweeps(up, wrong_up, down, wrong_down, VDD)
+        measure.overflow_sweeps((time, up, flag(up, -0.95 * FULL_SCALE, False)),
+                                (time, down, flag(down, 1.05 * FULL_SCALE, True)), VDD)
 
 
 def test_overflow_swapped_sweeps():
-    up, flag_pos, down, flag_neg = overflow_sweeps()
+    up, down = overflow_sweeps()
     with pytest.raises(MeasurementError):
-        measure.overflow_sweeps(down, flag_neg, up, flag_pos, VDD)
+        measure.overflow_sweeps(down, up, VDD)
 
 
 def test_overflow_chatter():
-    up, flag_pos, down, flag_neg = overflow_sweeps()
-    flag_pos[45] = 0.0
+    (time, up, flag_pos), down = overflow_sweeps()
+    flag_pos = flag_pos.copy()
+    flag_pos[450] = 0.0
     with pytest.raises(MeasurementError, match="3 times"):
-        measure.overflow_sweeps(up, flag_pos, down, flag_neg, VDD)
+        measure.overflow_sweeps((time, up, flag_pos), down, VDD)
 
 
 def test_overflow_never_switches():
-    up, flag_pos, down, flag_neg = overflow_sweeps()
+    (time, up, _), down = overflow_sweeps()
     with pytest.raises(MeasurementError, match="never"):
-        measure.overflow_sweeps(up, np.zeros_like(up), down, flag_neg, VDD)
+        measure.overflow_sweeps((time, up, np.zeros_like(up)), down, VDD)
 
 
 # ------------------------------------------------------------------------------

@@ -275,3 +275,18 @@ def test_model_negative_flag_delay_leads_the_crossing(trial_image):
     time_pos, time_neg = model_times(trial_image, 512, settings)
     assert time_pos == pytest.approx(0.9e-6 * tau / DRIVE - 20e-9, abs=0.2e-9)
     assert time_neg == pytest.approx(0.9e-6 * tau / DRIVE - 10e-9, abs=0.2e-9)
+
+
+@pytest.mark.parametrize("hysteresis, latched", [(0.5e-6, False), (1.85e-6, True)])
+def test_model_flag_holds_until_its_release(trial_image, hysteresis, latched):
+    # The positive flag falls once y is under 0.9 uA less the hysteresis. At
+    # 1.85 uA that is -0.95 uA, which the negative half never reaches before
+    # its own flag, so the positive flag is still up there.
+    settings = {"k_tau": 2.0e-13, "y0": 0.0, "th_pos": 0.9e-6, "hyst_pos": hysteresis}
+    arguments = ["vvp", "-n", str(trial_image), "+word=512",
+                 *(f"+{key}={value:.9g}" for key, value in settings.items())]
+    done = subprocess.run(arguments, capture_output=True, text=True)
+    if latched:
+        assert "wrong flag" in done.stdout + done.stderr
+    else:
+        assert done.returncode == 0 and "time_neg_ns" in done.stdout

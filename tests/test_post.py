@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from cuetau import post
+from cuetau import calibrate, post
 
 ROOT      = Path(__file__).parent.parent
 REFERENCE = Path(__file__).parent / "cases" / "ngspice"
@@ -52,15 +52,25 @@ def test_function_reference(capsys):
     assert figures["final_error_pct"] < 0.01
 
 
-def test_stability_reference(capsys):
-    code, figures, _ = run(capsys, "stability", str(LOOPGAIN))
+def loop_folder(folder, clamp="stability_reg2.dat"):
+    for name in ("stability_reg1.dat", "stability_reg2.dat", "stability_cmfb.dat"):
+        shutil.copy(LOOPGAIN / name, folder)
+    if clamp:
+        shutil.copy(LOOPGAIN / clamp, folder / "stability_clamp_a.dat")
+    return folder
+
+
+def test_stability_reference(capsys, tmp_path):
+    code, figures, _ = run(capsys, "stability", str(loop_folder(tmp_path)))
     assert code == 0
     assert list(figures) == [
-        "regulator_margin_deg", "cmfb_margin_deg",
+        "regulator_margin_deg", "cmfb_margin_deg", "comparator_margin_deg",
         "margin_stability_reg1_deg", "crossover_stability_reg1_khz",
         "margin_stability_reg2_deg", "crossover_stability_reg2_khz",
         "margin_stability_cmfb_deg", "crossover_stability_cmfb_khz",
+        "margin_stability_clamp_a_deg", "crossover_stability_clamp_a_khz",
     ]
+    assert figures["comparator_margin_deg"] == pytest.approx(45.28, abs=0.05)
     assert figures["margin_stability_reg1_deg"] == pytest.approx(59.44, abs=0.05)
     assert figures["crossover_stability_reg1_khz"] == pytest.approx(83.74, rel=2e-3)
     assert figures["margin_stability_reg2_deg"] == pytest.approx(45.28, abs=0.05)
@@ -75,11 +85,18 @@ def test_stability_least_margin(capsys, tmp_path, names):
     shutil.copy(LOOPGAIN / "stability_reg1.dat", tmp_path / f"{names[0]}.dat")
     shutil.copy(LOOPGAIN / "stability_reg2.dat", tmp_path / f"{names[1]}.dat")
     shutil.copy(LOOPGAIN / "stability_cmfb.dat", tmp_path)
+    shutil.copy(LOOPGAIN / "stability_reg1.dat", tmp_path / "stability_clamp_a.dat")
     code, figures, _ = run(capsys, "stability", str(tmp_path))
     assert code == 0
     assert figures["regulator_margin_deg"] == pytest.approx(45.28, abs=0.05)
     assert figures["cmfb_margin_deg"] == pytest.approx(69.51, abs=0.05)
     assert figures[f"margin_{names[1]}_deg"] == figures["regulator_margin_deg"]
+
+
+def test_stability_needs_clamp(capsys, tmp_path):
+    code, figures, message = run(capsys, "stability", str(loop_folder(tmp_path, clamp=None)))
+    assert code != 0 and not figures
+    assert "stability_clamp" in message
 
 
 def test_stability_needs_cmfb(capsys, tmp_path):
@@ -103,8 +120,7 @@ def test_stability_needs_regulator(capsys, tmp_path):
     (REFERENCE / "stability_cmfb.dat",  "stability_cmfb.dat", "no vector 'v1'"),
 ])
 def test_stability_rejects_record(capsys, tmp_path, source, target, text):
-    for name in ("stability_reg1.dat", "stability_reg2.dat", "stability_cmfb.dat"):
-        shutil.copy(LOOPGAIN / name, tmp_path)
+    loop_folder(tmp_path)
     shutil.copy(source, tmp_path / target)
     code, figures, message = run(capsys, "stability", str(tmp_path))
     assert code != 0 and not figures
@@ -115,15 +131,24 @@ def test_stability_rejects_record(capsys, tmp_path, source, target, text):
 # Benches on synthetic records
 # ------------------------------------------------------------------------------
 
-def test_ramp(capsys, tmp_path):
+def ramp_record(folder, flag_delays=(3.305e-6, 3.405e-6)):
     tau, offset, loss = 2e-6, -0.01 * FS, 0.04
-    time = np.linspace(0, 10e-6, 1001)
+    time = np.linspace(0, 30e-6, 30001)
     x = np.where(time < 5e-6, 0.25 * FS, -0.25 * FS)
     start = np.where(time < 5e-6, 0.0, 5e-6)
-    y = (x + offset) / loss * (1 - np.exp(-loss * (time - start) / tau))
-    write_waveform(tmp_path / "ramp.dat", ("time", "y"), time, y)
-    write_parameters(tmp_path / "ramp.par", t_pos_start=0.5e-6, t_pos_stop=4.5e-6,
-                     t_neg_start=5.5e-6, t_neg_stop=9.5e-6, x_pos=0.25 * FS, x_neg=-0.25 * FS)
+    y = np.where(time < 10e-6, (x + offset) / loss * (1 - np.exp(-loss * (time - start) / tau)), 0.0)
+    ovf_pos = np.where((time > 12e-6 + flag_delays[0]) & (time < 19e-6), 1.8, 0.0)
+    ovf_neg = np.where(time > 20e-6 + flag_delays[1], 1.8, 0.0)
+    write_waveform(folder / "ramp.dat", ("time", "y", "ovf_pos", "ovf_neg"), time, y, ovf_pos, ovf_neg)
+    write_parameters(folder / "ramp.par", t_pos_start=0.5e-6, t_pos_stop=4.5e-6,
+                     t_neg_start=5.5e-6, t_neg_stop=9.5e-6, x_pos=0.25 * FS, x_neg=-0.25 * FS,
+                     t_release_pos=12e-6, t_reset_pos=17e-6, t_release_neg=20e-6, t_reset_neg=25e-6,
+                     vdd=1.8)
+    return tau
+
+
+def test_ramp(capsys, tmp_path):
+    tau = ramp_record(tmp_path)
     code, figures, _ = run(capsys, "ramp", str(tmp_path))
     assert code == 0
     assert figures["loss"] == pytest.approx(0.04, rel=1e-3)
@@ -131,27 +156,78 @@ def test_ramp(capsys, tmp_path):
     assert figures["tau_us"] == pytest.approx(2.0, rel=1e-3)
     assert figures["ugf_khz"] == pytest.approx(1e-3 / (2 * math.pi * tau), rel=1e-3)
 
+    # each half sampled on edge floor(t/T) + 1 and seen two edges later, less the offset
+    offset = calibrate.controller_parameters()["COUNT_OFFSET"]
+    count = (330 + 3 - offset) + (340 + 3 - offset)
+    assert figures["trial_time_pos_us"] == pytest.approx(3.305, abs=2e-3)
+    assert figures["count"] == count
+    assert figures["ugf_own_khz"] == pytest.approx(figures["ugf_khz"] * count / 573, rel=1e-4)
+
+
+def test_ramp_flag_after_the_half_fails(capsys, tmp_path):
+    ramp_record(tmp_path, flag_delays=(5.5e-6, 3.405e-6))
+    code, figures, message = run(capsys, "ramp", str(tmp_path))
+    assert code != 0 and not figures
+    assert "positive" in message
+
+
+def write_sweeps(folder, stem, positive, negative, release=None):
+    """Ramps from 0.8 to 1.2 FS, and back to 0.5 FS where a release is given."""
+    if release is None:
+        time = np.linspace(0, 40e-6, 401)
+        level = np.linspace(0.8, 1.2, 401)
+        rising = np.ones_like(time, dtype=bool)
+    else:
+        time = np.linspace(0, 70e-6, 701)
+        level = np.interp(time, [0, 40e-6, 70e-6], [0.8, 1.2, 0.5])
+        rising = time <= 40e-6
+    flags = []
+    for threshold in (positive, negative):
+        up = 0.9 + 18 * (level - threshold)
+        if release is not None:
+            down = 0.9 + 18 * (level - (threshold - release))
+            up = np.where(rising, up, down)
+        flags.append(np.clip(up, 0.0, 1.8))
+    write_waveform(folder / f"{stem}_up.dat", ("time", "y", "ovf_pos"), time, level * FS, flags[0])
+    write_waveform(folder / f"{stem}_down.dat", ("time", "y", "ovf_neg"), time, -level * FS, flags[1])
+
 
 def test_overflow(capsys, tmp_path):
-    up = np.linspace(0.8, 1.2, 41) * FS
-    down = -up
-    ovf_pos = np.clip(0.9 + 18 * (up / FS - 1.1), 0.0, 1.8)
-    ovf_neg = np.clip(0.9 - 18 * (down / FS + 0.9), 0.0, 1.8)
-    write_waveform(tmp_path / "overflow_up.dat", ("i-sweep", "y", "ovf_pos"), up, up, ovf_pos)
-    write_waveform(tmp_path / "overflow_down.dat", ("i-sweep", "y", "ovf_neg"), down, down, ovf_neg)
+    write_sweeps(tmp_path, "overflow", 1.1, 0.9, release=0.2)
+    write_sweeps(tmp_path, "overflow_cal", 0.95, 0.92)
     write_parameters(tmp_path / "overflow.par", vdd=1.8)
     code, figures, _ = run(capsys, "overflow", str(tmp_path))
     assert code == 0
-    assert figures == pytest.approx({"positive_pct": 110.0, "negative_pct": 90.0})
+    assert figures == pytest.approx({"positive_pct": 110.0, "negative_pct": 90.0,
+                                     "positive_release_pct": 90.0, "negative_release_pct": 70.0,
+                                     "cal_positive_pct": 95.0, "cal_negative_pct": 92.0}, abs=0.01)
+
+
+def test_overflow_needs_the_release(capsys, tmp_path):
+    write_sweeps(tmp_path, "overflow", 1.1, 0.9)
+    write_sweeps(tmp_path, "overflow_cal", 0.95, 0.92)
+    write_parameters(tmp_path / "overflow.par", vdd=1.8)
+    code, figures, message = run(capsys, "overflow", str(tmp_path))
+    assert code != 0 and not figures
+    assert "1 times" in message
 
 
 def test_overflow_needs_both_sweeps(capsys, tmp_path):
+    time = np.linspace(0, 40e-6, 41)
     up = np.linspace(0.8, 1.2, 41) * FS
-    write_waveform(tmp_path / "overflow_up.dat", ("i-sweep", "y", "ovf_pos"), up, up, up)
+    write_waveform(tmp_path / "overflow_up.dat", ("time", "y", "ovf_pos"), time, up, up)
     write_parameters(tmp_path / "overflow.par", vdd=1.8)
     code, figures, message = run(capsys, "overflow", str(tmp_path))
     assert code != 0 and not figures
     assert "overflow_down.dat" in message
+
+
+def test_overflow_needs_calibration_sweeps(capsys, tmp_path):
+    write_sweeps(tmp_path, "overflow", 1.1, 0.9, release=0.2)
+    write_parameters(tmp_path / "overflow.par", vdd=1.8)
+    code, figures, message = run(capsys, "overflow", str(tmp_path))
+    assert code != 0 and not figures
+    assert "overflow_cal_up.dat" in message
 
 
 def test_startup_from_environment(capsys, tmp_path, monkeypatch):

@@ -25,7 +25,7 @@ bias, on a 1.8 V supply (1.62 to 1.98 V) from 0 to 85 C.
                                +------+                                    |   v
                                | cmfb |<-----------------------------------+ +----------+
                                +------+   (off in reset)                     | overflow |--> ovf_pos
- clk, start, run --> calibration_controller --> word, rst, step_pos/neg      +----------+--> ovf_neg
+ clk, start, run --> calibration_controller --> word, rst, cal, step_pos/neg +----------+--> ovf_neg
 ```
 
 ## 1. Results
@@ -111,12 +111,12 @@ The tile `integrator_tile` has the ports below, in this order.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | ibias | in | 1 uA sourced into the pin, sets full scale |
-| clk | in | 100 MHz clock of the calibration controller |
+| cal | in | high during the calibration search (the controller's busy); the comparator then takes the pins' own devices and the pins carry the sense copies |
 | rst | in | holds both capacitors at the reset level, and the common-mode feedback off |
 | d0 to d9 | in | DAC word, d9 the MSB |
 | inp, inn | in | PMOS diode inputs; the driver sinks I_B + x/2 and I_B - x/2 |
 | outp, outn | out | NMOS drains; each sinks I_B + y/2 and I_B - y/2 from the next stage |
-| ovf_pos, ovf_neg | out | 1.8 V flags at y > 0.9 FS and y < -0.9 FS |
+| ovf_pos, ovf_neg | out | 1.8 V flags at y > 0.9 FS and y < -0.9 FS, each falling once y is back inside about 0.79 FS |
 
 Unity feedback connects outp to inn and outn to inp. After power-up, rst
 must be held until the DAC and the reset level have settled (see the open
