@@ -36,13 +36,13 @@ set wr_singlescale
 set wr_vecnames
 
 * Ramps of y from 0.80 to 1.04 FS at 4 FS/ms, one a sign and mode, each from
-* the operating point at y = 0. The flag is read against y itself, so the
+* the operating point at y = 0, in steps of at most 100 ns (0.04% FS). The flag is read against y itself, so the
 * lag of y behind the drive does not enter. At the pins the ramps then turn
 * back to 0.5 FS at 36 FS/ms for the release level. In calibration mode the
 * pins carry the sense copies and the comparator the pin devices, so y is
 * read from the two switches that steer the pin devices into it.
 save i(Vfp) i(Vfn) v(ovf_pos) v(ovf_neg)
-tran 50n 80u 0 50n
+tran 100n 80u 0 100n
 let y = i(Vfp) - i(Vfn)
 let ovf_pos = v(ovf_pos)
 wrdata overflow_up.dat y ovf_pos
@@ -50,7 +50,7 @@ wrdata overflow_up.dat y ovf_pos
 alterparam sign=-1
 reset
 save i(Vfp) i(Vfn) v(ovf_pos) v(ovf_neg)
-tran 50n 80u 0 50n
+tran 100n 80u 0 100n
 let y = i(Vfp) - i(Vfn)
 let ovf_neg = v(ovf_neg)
 wrdata overflow_down.dat y ovf_neg
@@ -59,7 +59,7 @@ alterparam sign=1
 alterparam mode=1
 reset
 save @m.xtile.xovf.xspc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtile.xovf.xsnc.msky130_fd_pr__nfet_01v8_lvt[id] v(ovf_pos) v(ovf_neg)
-tran 50n 65u 0 50n
+tran 100n 65u 0 100n
 let y = @m.xtile.xovf.xspc.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xtile.xovf.xsnc.msky130_fd_pr__nfet_01v8_lvt[id]
 let ovf_pos = v(ovf_pos)
 wrdata overflow_cal_up.dat y ovf_pos
@@ -67,7 +67,7 @@ wrdata overflow_cal_up.dat y ovf_pos
 alterparam sign=-1
 reset
 save @m.xtile.xovf.xspc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtile.xovf.xsnc.msky130_fd_pr__nfet_01v8_lvt[id] v(ovf_pos) v(ovf_neg)
-tran 50n 65u 0 50n
+tran 100n 65u 0 100n
 let y = @m.xtile.xovf.xspc.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xtile.xovf.xsnc.msky130_fd_pr__nfet_01v8_lvt[id]
 let ovf_neg = v(ovf_neg)
 wrdata overflow_cal_down.dat y ovf_neg
