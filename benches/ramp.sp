@@ -5,8 +5,8 @@ ramp: open-loop ramps of the whole tile for tau, loss and offset
 .include ../spice/integrator_tile.spice
 .include stimulus.spice
 
-.param word=563 ib=0.55u xramp=0.25u retune=1 xtrial=0.5u
-.csparam xramp={xramp} word_first={word} retune={retune} vdd_value={vdd}
+.param word=563 ib=0.55u xramp=0.25u retune=1 xtrial=0.5u step=10n
+.csparam xramp={xramp} word_first={word} retune={retune} vdd_value={vdd} step={step}
 
 * ----------------------------------------------------------------------------
 * Trial after the ramps
@@ -72,7 +72,7 @@ save @m.xtile.xovf.xspc.msky130_fd_pr__nfet_01v8_lvt[id] @m.xtile.xovf.xsnc.msky
 * ramp puts at 100 kHz. The fit then lands 3 to 4% below 100 kHz. The
 * calibration bench sets retune=0 to hold its own words.
 if retune > 0
-  tran 10n 7u
+  tran $&step 7u
   let y = i(Vop) - i(Von)
   meas tran y_start find y at=4.5e-6
   meas tran y_stop find y at=7e-6
@@ -88,7 +88,7 @@ end
 * ----------------------------------------------------------------------------
 * The ramps are read at the pins. In the trial the pin devices sink into the
 * comparator, so y_cal reads them at its two steering switches.
-tran 10n $&reset_neg
+tran $&step $&reset_neg
 let y = i(Vop) - i(Von)
 let y_cal = @m.xtile.xovf.xspc.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xtile.xovf.xsnc.msky130_fd_pr__nfet_01v8_lvt[id]
 let x_neg = -xramp

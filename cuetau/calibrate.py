@@ -105,9 +105,12 @@ def simulate(context, bench, name, settings):
 # Block runs
 # ------------------------------------------------------------------------------
 
+RAMP_STEP = 5e-9   # s, time step of the block runs, whose trial times the model fit takes
+
+
 def ramp_run(context, word):
     """Ramp fit and trial at a fixed word, with the run folder for the trial record."""
-    folder, _ = simulate(context, "ramp", f"ramp_{word}", {"word": word, "retune": 0})
+    folder, _ = simulate(context, "ramp", f"ramp_{word}", {"word": word, "retune": 0, "step": RAMP_STEP})
     return folder, post.ramp_bench(folder)
 
 
