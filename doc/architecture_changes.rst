@@ -126,7 +126,9 @@ device (the pin device in calibration mode, its sense copy otherwise) and
 sourced by the sourcing sense copy of the negative output and by nine
 threshold units copied from the bias cell's threshold current. A
 five-transistor amplifier holds the node at the threshold diode's voltage
-through a clamp device, which takes the excess current. A copy of the
+through a clamp device, which takes the excess current, and 0.2 pF in
+series with 250 kohm from the amplifier's output to the node compensates
+the loop. A copy of the
 clamp four times its size, against four threshold units, trips the flag
 when the clamp current falls to one unit, so the threshold is eight units,
 0.9 uA. At the node the balance of currents sets the threshold, and the
@@ -145,7 +147,8 @@ output enters, at a tenth of full scale.
 
 The controller has the run input of the second review. Its count offset D
 is 13 cycles: 3 for the sampling edge and the synchroniser, -2 for the flag,
-which leads the static crossing by 0.5 to 46 ns, and 12 for the trial's
+which leads the static crossing by about 31 ns at tt and ss_cold and by
+about nothing at ff_hot, and 12 for the trial's
 excess over 1.8 tau at 100 kHz, from its start lag and the fall of its rate
 toward full scale (design note 77). The controller declares the three parts
 as parameters.

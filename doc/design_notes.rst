@@ -2129,7 +2129,8 @@ device by its own mismatch.
 far output's sourcing sense copy and nine 1/16 units copied from the bias
 cell's threshold current through an eight-unit diode. A five-transistor
 amplifier with a one-unit tail holds the node at the diode voltage through
-a clamp, with 0.2 pF from the amplifier's output to the node. Four copies
+a clamp, with 0.2 pF in series with 250 kohm from the amplifier's output to
+the node (note 80). Four copies
 of the clamp unit against four threshold units trip the flag when the
 clamp current falls to one unit, so the threshold is eight units. The
 amplifier's offset moves the threshold only through the node's output
@@ -2161,9 +2162,9 @@ Four points were found on the way (overflow and trial benches at tt under
   now the same 0.5/4 unit, and the thresholds lie within 90.0 to 90.8% FS
   at the three corners.
 
-Over the 20 samples at tt the sigma is 1.67% and 1.57% FS at the pins and
-1.04% and 0.96% FS in calibration mode (overflow bench under
-``signoff sim``), against 0.3% FS for the rows. The bias cell's threshold
+Over the 20 samples at tt the sigma is 1.82% and 1.52% FS at the pins and
+1.08% and 0.97% FS in calibration mode (``.ci/run`` of commit 9de2973),
+against 0.3% FS for the rows. The bias cell's threshold
 current alone scatters by about 0.8% FS (design note 23). The clamp loop's
 stability is note 80.
 
@@ -2171,9 +2172,11 @@ stability is note 80.
 ============================================================
 
 *Seen.* With the new comparator the ramp bench's loss at the word of
-100 kHz is 0.0226, 0.0214 and 0.0215 at tt, ss_cold and ff_hot, against
--0.0058, -0.0093 and -0.0037 before, and the trial time over the ramp
-tau rose from about 1.78 to 1.87. At word 653 and tt the old comparator
+100 kHz is 0.0210, 0.0207 and 0.0216 at tt, ss_cold and ff_hot
+(``.ci/run`` of commit 9de2973), against -0.0058, -0.0093 and -0.0037
+before, and the trial time over the ramp tau rose from about 1.78 to 1.87.
+With 5 ns steps in place of 10 ns the ramp bench gave 0.0226, 0.0214 and
+0.0215, so the figure moves by up to 0.0016 with the time step. At word 653 and tt the old comparator
 gave -0.0085 and the new one 0.0216 on the drawn cells, and -0.0076 and
 0.0094 with every cell as a schematic (ramp bench under ``signoff sim``,
 the old commit in a separate worktree).
@@ -2197,12 +2200,13 @@ loss over mismatch also needs (design note 65), is the next change.
 77. Count offset
 ================
 
-*Seen.* The flag of the new comparator leads the static crossing by 40.5
-and 40.4 ns at tt (positive and negative half), 41.0 and 45.9 ns at ss_cold,
-and 42.2 and 0.5 ns at ff_hot, at the calibrated word (calibration bench
-under ``signoff sim``). With the old offset of 5 cycles the trial
-counted 575 at word 653, 102.9 kHz, and with the loss of note 76 the trial
-runs 1.87 tau.
+*Seen.* At the calibrated word the flag of the new comparator comes 31.6
+and 31.4 ns before the static crossing at tt (positive and negative half),
+31.5 and 31.5 ns before at ss_cold, and 1.2 ns after and 1.5 ns before at
+ff_hot (``.ci/run`` of commit bf2125d, calibration bench). With the old
+offset of 5 cycles the trial counted 575 at word 653, 102.9 kHz (scratch
+calibration bench at tt), and with the loss of note 76 the trial runs
+1.87 tau.
 
 *Cause.* The amplifier's 0.2 pF draws current from the node while its
 output falls with the clamp current, so the clamp reaches its trip current
@@ -2211,11 +2215,12 @@ of the rate toward full scale lengthen each half.
 
 *Fix.* The count offset is now built from three parameters of the
 controller: the sampling edge and the synchroniser (3 cycles), the flag
-delay (-2 cycles, the middle of the measured range) and the trial's excess
-over 1.8 tau at 100 kHz (12 cycles), 13 in all. The 13 cycles put the ramp
-bench's trial count at 573 at 100 kHz at tt. The flag delay row holds each
-measured delay within 30 ns of the -20 ns that the offset assumes. The
-negative half at ff_hot, whose flag barely leads, is not yet explained.
+delay (-2 cycles) and the trial's excess over 1.8 tau at 100 kHz (12
+cycles), 13 in all. The 13 cycles put the ramp bench's trial count at 573
+at 100 kHz at tt. The flag delay row holds each measured delay within 30 ns
+of the -20 ns that the offset assumes. The delay moves by about 10 ns
+between time steps of 5 and 10 ns in the trial, and the flag at ff_hot
+leads by less than at the other corners, which is not yet explained.
 
 78. Trial read from its release level
 =====================================
@@ -2276,10 +2281,10 @@ capacitor. The clamp carries 1.0 uA at y = 0, 1.8 uA at -0.75 FS and
      - not run
      - not run
    * - 250 kohm
-     - 72.7 and 71.3
-     - 33.2
-     - 16.6
-     - 46.4
+     - 68.5 and 73.6
+     - 31.5
+     - 15.3
+     - 44.0
    * - 1 Mohm
      - 24.7 and 19.6
      - 49.3
@@ -2300,8 +2305,9 @@ falls to 0.209 nA/ns from 0.85 to 0.9 FS against 0.223 nA/ns from 0.8 to
 0.85 FS, so the trial rate ratio reads -10.2% there.
 
 *Fix.* Open. The comparator keeps 250 kohm (0.35 x 250 um of
-res_high_po), which holds 67 deg or more from 1.0 to 1.8 uA at the three
-corners. The transient benches trip once and cleanly at every corner and in
+res_high_po), which holds 64 deg or more from 1.0 to 1.8 uA at the three
+corners (the 250 kohm row, ``.ci/run`` of commit 9de2973; the 1 and
+2 Mohm rows were xhigh_po in scratch copies). The transient benches trip once and cleanly at every corner and in
 every sample, and the calibration holds. A resistor that follows the
 clamp's gm, or a floor on the clamp current with the detector above it,
 would hold the margin down to the trip; the second costs hysteresis,

@@ -706,7 +706,7 @@ gives no figure.
      - serious
      - The diode is eight 1/16 units and each compare node nine, so a unit
        pair matches to about 0.6%. The bias cell's 0.8% FS remains, and
-       the calibration-mode sigma is 1.04% and 0.96% FS over 20 samples.
+       the calibration-mode sigma is 1.08% and 0.97% FS over 20 samples.
        The rows at 0.3% FS stay missed.
      - calibration_threshold_mismatch rows; ugf_mismatch_self.
    * - H2
@@ -719,7 +719,7 @@ gives no figure.
      - The count offset of 5 cycles is stale for the new comparator's
        flag delay.
      - serious
-     - The flag leads the static crossing by 0.5 to 46 ns. The offset is
+     - The flag leads the static crossing by up to 32 ns. The offset is
        now built from the latency, a flag delay of -2 cycles and the
        trial's excess of 12 cycles over 1.8 tau (design note 77).
      - flag_delay row at every corner; ugf_calibrated and ugf_self.
@@ -749,8 +749,8 @@ gives no figure.
        stated. As the clamp current approaches zero its phase margin does.
      - minor
      - A 250 kohm resistor in series with the 0.2 pF moves the Miller
-       zero. The clamp loops are probed at 1.0, 1.8 and 0.26 uA: 67 deg
-       or more at the first two, 17 to 46 deg at 0.26 uA, where the loop
+       zero. The clamp loops are probed at 1.0, 1.8 and 0.26 uA: 64 deg
+       or more at the first two, 15 to 44 deg at 0.26 uA, where the loop
        rings before the trip (design note 80). Open.
      - stability_comparator at every corner (missed).
    * - H7

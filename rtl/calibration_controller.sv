@@ -7,8 +7,8 @@
 
 // COUNT_OFFSET removes from each half the sampling edge and the two
 // synchroniser stages (3 cycles), the flag delay against the static
-// threshold (the flag leads by 0.5 to 46 ns over the corners and halves,
-// 20 ns taken) and the trial's excess over 1.8 tau at 100 kHz from its start
+// threshold (the flag leads by about 31 ns at tt and ss_cold and by about
+// nothing at ff_hot, so -20 ns is taken) and the trial's excess over 1.8 tau at 100 kHz from its start
 // lag and the fall of its rate toward full scale. The sum, 13 cycles, puts
 // the ramp bench's trial count at 573 at 100 kHz at tt.
 //

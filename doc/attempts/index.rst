@@ -32,25 +32,25 @@ with the run that made it, and its records.
        ``noise_4.rst``, ``noise_5.rst``
    * - overflow_mismatch_positive
      - Sigma 0.3% FS at most, 20 samples
-     - 1.67% FS over 20 samples at tt, overflow bench on the drawn cells,
+     - 1.82% FS over 20 samples at tt, overflow bench on the drawn cells,
        current-balance comparator (attempt 8)
      - ``overflow_mismatch_1.rst`` to ``overflow_mismatch_8.rst``
    * - overflow_mismatch_negative
      - Sigma 0.3% FS at most, 20 samples
-     - 1.57% FS in the same run (attempt 8)
+     - 1.52% FS in the same run (attempt 8)
      - ``overflow_mismatch_1.rst`` to ``overflow_mismatch_8.rst``
    * - calibration_threshold_mismatch_positive and _negative
      - Sigma 0.3% FS at most, 20 samples
-     - 1.04% and 0.96% FS in the same run (attempt 8)
+     - 1.08% and 0.97% FS in the same run (attempt 8)
      - ``overflow_mismatch_8.rst``
    * - loss
      - -0.02 to 0.02 at every corner
-     - 0.0214 to 0.0226 at the three corners with the current-balance
+     - 0.0207 to 0.0216 at the three corners with the current-balance
        comparator (attempt 1)
      - ``loss_1.rst``
    * - stability_comparator
      - 45 deg at least
-     - 67 deg or more at 1.0 and 1.8 uA, 16.6 to 46.4 deg at 0.26 uA
+     - 64 deg or more at 1.0 and 1.8 uA, 15.3 to 44.0 deg at 0.26 uA
        (attempt 2)
      - ``stability_comparator_1.rst`` to ``stability_comparator_4.rst``
    * - loss_mismatch

@@ -11,11 +11,12 @@ and a copy of the clamp four times its size trips the flag when the clamp
 current falls to one unit. In calibration mode the output pins' own
 devices sink into the nodes; in use their sinking sense copies do.
 
-*Run.* Overflow bench under ``signoff sim`` at tt, 20 fixed-seed samples,
-drawn core, mirrors and cmfb, comparator and bias cell as schematics.
+*Run.* Overflow bench in ``.ci/run`` of commit 9de2973 at tt, 20 fixed-seed
+samples, drawn core, mirrors and cmfb, comparator and bias cell as
+schematics.
 
-*Result.* Sigma 1.67% FS positive and 1.57% FS negative at the pins, and
-1.04% and 0.96% FS in calibration mode, against 16.1% and 9.2% FS before
+*Result.* Sigma 1.82% FS positive and 1.52% FS negative at the pins, and
+1.08% and 0.97% FS in calibration mode, against 16.1% and 9.2% FS before
 and 0.3% FS for the row. Every sample gave a single clean trip. The
 remaining spread is the bias cell's threshold current, about 0.8% FS
 (design note 23), and in use the sinking sense copies.

@@ -41,46 +41,59 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Unity-gain frequency after calibration (kHz) | 95 to 105 | 100.43 (word 654) | 98.02 (word 754) | 103.05 (word 610) | met |
+| Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.88 (word 634) | 98.70 (word 741) | 101.80 (word 589) | met |
 | Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.003 | 0.003 | 0.008 | met |
-| Loss g, open-loop ramp at the word of 100 kHz | -0.02 to 0.02 | -0.006 | -0.009 | -0.004 | met |
-| Loss g, 20 mismatch samples | -0.02 to 0.02 | -0.005 to 0.027, 3 outside | | | missed |
-| Input offset sigma, 20 samples (% FS) | 2 | 1.56 | | | met |
-| Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.47 (27 C), 2.53 (85 C) | | | missed |
-| Overflow threshold, positive (% FS) | 89 to 91 | 90.11 | 89.68 | 90.28 | met |
-| Overflow threshold, negative (% FS) | 89 to 91 | 90.10 | 89.67 | 90.28 | met |
-| Supply power (uW) | 50 | 37.7 | | | met |
+| Loss g, open-loop ramp at the word of 100 kHz | -0.02 to 0.02 | 0.0210 | 0.0207 | 0.0216 | missed |
+| Loss g, 20 mismatch samples | -0.02 to 0.02 | 0.0007 to 0.035, 12 outside | | | missed |
+| Input offset sigma, 20 samples (% FS) | 2 | 1.57 | | | met |
+| Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.46 (27 C), 2.52 (85 C) | | | missed |
+| Overflow threshold, positive (% FS) | 89 to 91 | 90.32 | 90.71 | 90.15 | met |
+| Overflow threshold, negative (% FS) | 89 to 91 | 90.29 | 90.73 | 90.16 | met |
+| Supply power (uW) | 50 | 37.4 | | | met |
 | Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 1.040 | | | met |
 | Final error of a 50% step in unity feedback (% FS) | 2 | 0.018 | 0.053 | 0.002 | met |
 | Least regulator phase margin (deg) | 45 | 52.1 | 54.3 | 50.2 | met |
 | Common-mode feedback phase margin (deg) | 45 | 80.6 | 84.4 | 76.2 | met |
-| Settling after power-up and reset release (us) | 20 | 0.44 | 5.33 | 4.62 | met |
-| Model against transistors, time to overflow, worse half (%) | 1 | 0.11 | 0.04 | 0.60 | met |
+| Settling after power-up and reset release (us) | 20 | 0.44 | 5.34 | 4.62 | met |
+| Model against transistors, time to overflow, worse half (%) | 1 | 0.16 | 0.30 | 0.59 | met |
 | Controller bench failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
-| Controller flow: violations, setup and hold slack (ns) | 0, 0 min., 0 min. | 0, 0.813, 0.207 | | | met |
-| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 100.43 | 98.02 | 103.05 | missed at ff_hot |
+| Controller flow: violations, setup and hold slack (ns) | 0, 0 min., 0 min. | 0, 0.762, 0.199 | | | met |
+| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.88 | 98.70 | 101.80 | met |
 | Stretch: linearity at 75% (% FS) | 0.5 | 0.021 | 0.016 | 0.047 | met |
-| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 100.78 | 98.53 | 103.41 | met |
-| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | -3.39 | -5.15 | -1.83 | missed |
-| Excess phase of the loop gain at 100 kHz (deg, project row) | 10 | 21.1 | 21.1 | 22.2 | missed |
-| Overload recovery (us, project row) | 10 | 8.42 | 8.53 | 7.30 | met |
+| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 100.23 | 99.21 | 101.80 | met |
+| Stretch: the same within 2% (kHz) | 98 to 102 | 100.23 | 99.21 | 101.80 | met |
+| Frequency from each mismatch sample's own trial at its word (kHz, project row) | 95 to 105 | 98.16 to 103.2, 20 samples | | | met |
+| Stretch: the same within 2% (kHz) | 98 to 102 | 98.16 to 103.2, 3 outside | | | missed |
+| Flag delay against the count offset's -20 ns (ns, project row) | -30 to 30 | -11.6 | -11.5 | +21.2 | met |
+| Calibration-mode threshold, positive (% FS, project row) | 89 to 91 | 90.20 | 90.50 | 90.03 | met |
+| Calibration-mode threshold, negative (% FS, project row) | 89 to 91 | 90.16 | 90.52 | 90.08 | met |
+| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | -2.52 | -3.73 | +0.90 | missed |
+| Excess phase of the loop gain at 100 kHz (deg, project row) | 10 | 20.7 | 20.8 | 21.9 | missed |
+| Overload recovery (us, project row) | 10 | 8.48 | 8.50 | 7.47 | met |
 | DAC settling after a word step (%, project row) | 0.2 | 0.005 | 0.008 | 0.005 | met |
 | Reset buffer margin (deg, project row) | 45 | 104.5 | 108.0 | 100.9 | met |
-| Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 16.1 (positive), 9.2 (negative) | | | missed |
+| Comparator clamp loop phase margin (deg, project row) | 45 | 31.6 | 15.3 | 44.0 | missed |
+| Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 1.82 (positive), 1.52 (negative) | | | missed |
+| Calibration-mode threshold sigma, 20 samples (% FS, project rows) | 0.3 | 1.08 (positive), 0.97 (negative) | | | missed |
 
-Every figure comes from `.ci/run` on a clean clone of commit a673c7e with
-an empty HOME (SIGNOFF OPEN, 37.5 minutes on 8 cores and 252 core-minutes,
-of which 2153 s for the tile's sign-off run). The ramp bench moves from word
-563 to the word that puts its first ramp at 100 kHz before it fits the loss
-(design note 68), while the other tile benches run at word 563. The model
-row gives the worse of the two trial halves at word 512, with the
-controller in d_cosim on the transistor tile; the better halves gave 0.01,
-0.01 and 0.44%. The flow rows time the routed controller at the kit's slow
-(1.60 V, 100 C) and fast (1.95 V, -40 C) standard-cell Liberty, the nearest
-to the tile's corners that the PDK provides. The
-frequency from the trial count is the unity-gain frequency at the returned
-word times the controller's count there (575, 576 and 575) over 573. The
-extracted devices carry no schematic names, so the noise bench's
+Every figure comes from `.ci/run` on a clean clone of commit bf2125d with
+an empty HOME (SIGNOFF OPEN, 33.7 minutes on 8 cores and 217
+core-minutes, of which 1912 s for the tile's sign-off run). The ramp bench moves from
+word 563 to the word that puts its first ramp at 100 kHz, fits the loss
+there and then runs one calibration trial at that word (design note 68),
+while the other tile benches run at word 563. The calibration, model and
+trial benches and the ramp bench's trial run the comparator in calibration
+mode (cal high), every other bench in use (cal low). The model row gives the worse of the two trial
+halves at word 512, with the controller in d_cosim on the transistor tile.
+The flow rows time the routed controller at the kit's slow (1.60 V, 100 C)
+and fast (1.95 V, -40 C) standard-cell Liberty, the nearest to the tile's
+corners that the PDK provides. The frequency from the trial count is the
+unity-gain frequency at the returned word times the controller's count
+there (575, 576 and 573) over 573. The loss row was met with the previous
+comparator, whose summing node swung with y and raised the ramp's late
+rate through the capacitance of the devices and of the drawn output mirror;
+with the current-balance comparator the ramp shows the tile's own rate
+(design note 76). The extracted devices carry no schematic names, so the noise bench's
 device-group shares are meaningful only with `signoff sim ... --schematic`.
 
 ## 2. Layout
@@ -132,7 +145,10 @@ the specification at every corner; its last line is the verdict, and only
 SIGNOFF PASS is signed off.
 
 On a fresh machine, this builds the four layouts and runs every testbench
-of the tile at the typical corner, printing every row, met or not:
+of the tile at the typical corner, side by side on the machine's cores,
+printing every row, met or not (14.6 minutes and 102 core-minutes on 8
+cores for commit bf2125d, on a clone whose layouts were already built;
+the layouts take about a minute more):
 
     python3 -m pip install numpy pytest && make typical
 
@@ -178,15 +194,17 @@ generated by `doc/plots/make_plots.py`.
 
 The open items are listed in `signoff/pending`, each with its figure and
 reason; continuous integration prints the list. The main ones are the loss
-over mismatch samples, which follows the common mode at the reset release,
-the overflow threshold's mismatch, the output noise (the tuning devices
-alone give about 1.7 nA), the open-loop rate near full scale, the loop's
-excess phase, the tile benches that still run at word 563 instead of the
+at every corner and over the mismatch samples, which follows the tile's
+early rate after the reset release, the overflow thresholds' mismatch
+(about 1% FS sigma in calibration mode, from the bias cell's threshold
+current), the comparator's clamp loop, whose phase margin falls to 15 to
+44 deg near its trip, the output noise (the tuning devices alone give
+about 1.7 nA), the open-loop rate near full scale, the loop's excess
+phase, the tile benches that still run at word 563 instead of the
 calibrated word, and the start of a search when rst_n is released before
 the supply is in range. The model matches the transistor trial, but in
 unity feedback its time constant is about 6% short of the tile's (design
-note 73). `.ci/run` took 37.5 and 48.9 minutes on 8 cores in two clean-clone
-runs, over its 30-minute aim. The design review
-(`doc/design_review.rst`) lists every finding with the test or run that
-covers it, and the design notes (`doc/design_notes.rst`) record each
-failure and each attempt on a missed row.
+note 73). The design review (`doc/design_review.rst`) lists every finding
+with the test or run that covers it, the design notes
+(`doc/design_notes.rst`) record each failure, and `doc/attempts/` holds one
+record for each attempt on a missed row.
