@@ -87,7 +87,7 @@ end
 * Ramps and trial at that word
 * ----------------------------------------------------------------------------
 * The ramps are read at the pins. In the trial the pin devices sink into the
-* comparator, so y_cal reads them at its two steering switches.
+* comparator, so y_cal reads them at its two mode switches.
 tran $&step $&reset_neg
 let y = i(Vop) - i(Von)
 let y_cal = @m.xtile.xovf.xspc.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xtile.xovf.xsnc.msky130_fd_pr__nfet_01v8_lvt[id]

@@ -189,7 +189,7 @@ transistors, all made by the command bench that uses it:
   calibrated word with their lower bits set, run in calibration mode after
   the ramps at each word. Each half's start lag, the bend of its rate near
   full scale and its time constant at each word come from a least-squares
-  fit of its crossing times from 0.2 to 0.9 FS, read at the steering
+  fit of its crossing times from 0.2 to 0.9 FS, read at the mode
   switches, and the flag delay against the static threshold is taken
   linear in the ramp rate between the two words.
 

@@ -769,7 +769,7 @@ gives no figure.
        cal high for their trials and every other bench low.
      - logic bench; model bench (cal from busy).
 
-The reviewer found no fault in the steering switches' headroom at ss_cold
+The reviewer found no fault in the mode switches' headroom at ss_cold
 and ff_hot, the coupling of a trip into the pins when the node is held, an
 undefined busy at power-up (the core is held in reset), cal falling at the
 end of a search, or the comparator's power.
