@@ -2313,3 +2313,31 @@ clamp's gm, or a floor on the clamp current with the detector above it,
 would hold the margin down to the trip; the second costs hysteresis,
 because the units switched off after a trip must exceed the detector's
 current.
+
+81. Measurement failures with the new comparator
+================================================
+
+*Seen.* Three reads failed or misled during the change (``signoff sim`` runs
+and the clean-clone run of commit 9de2973):
+
+- The overflow post sorted each sweep by y, and with the trip's kick on y
+  it counted up to 189 flag switches on a single clean trip.
+- At ff_hot the flag rose to 0.1 to 0.3 V for a few samples before its
+  edge, and the trend read refused the record ("the flag is not settled
+  before its edge"), which stopped the calibration bench there.
+- With 10 ns steps in the ramp runs that the model fit reads, the model
+  agreed with the transistor trial to 1.02% at ff_hot against 0.59% with
+  5 ns steps, and the flag delay moved by about 10 ns.
+
+*Cause.* A trip moves the compare node and, through it, the pin devices and
+their neighbours before the flag is up, so y at the edge is no longer the
+ramp's. The clamp loop rings near the trip at ff_hot (design note 80). The
+model fit takes crossing times to within a few nanoseconds, which a 10 ns
+step does not give.
+
+*Fix.* The overflow post reads the records in time order and takes y from a
+line through the 20 points before the flag first leaves its level after it
+has settled, with tests for a kicked record, a reversed ramp and a flag
+that never settles. The ramp bench's step is a parameter: 10 ns for the
+bench and its mismatch samples, 5 ns for the block runs of the model and
+calibration benches.
