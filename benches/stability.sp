@@ -71,6 +71,8 @@ Is56   0 xcore.s56  dc 0 ac 0
 Is78   0 xcore.s78  dc 0 ac 0
 Is910  0 xcore.s910 dc 0 ac 0
 Is1112 0 xcore.s1112 dc 0 ac 0
+Id4r   0 xcore.d4r  dc 0 ac 0
+Is34r  0 xcore.s34r dc 0 ac 0
 Iovsn  0 ovsn       dc 0 ac 0
 Igp    0 xovf.gp    dc 0 ac 0
 Iovsp  0 ovsp       dc 0 ac 0
@@ -95,8 +97,9 @@ Ign    0 xovf.gn    dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-set outer = ( ilp itl iln irp irn itr )
-set inner = ( s12 s34 s56 s78 s910 s1112 )
+set outer = ( ilp itl iln irp irn itr d4r )
+set outer_nodes = ( ilp itl iln irp irn itr xcore.d4r )
+set inner = ( s12 s34 s56 s78 s910 s1112 s34r )
 set point_names = ( zero pos neg )
 set point = 0
 foreach yop 0 0.9e-6 -0.9e-6
@@ -124,16 +127,17 @@ foreach yop 0 0.9e-6 -0.9e-6
     let next = $idx + 1
     set idx = "$&next"
     set second = $inner[$idx]
+    set probe = $outer_nodes[$idx]
     alter i$node acmag=1
     ac dec 20 100k 100meg
     set plot_a = $curplot
-    let v1a = v($node)
+    let v1a = v($probe)
     let v2a = v(xcore.$second)
     alter i$node acmag=0
     alter i$second acmag=1
     ac dec 20 100k 100meg
     alter i$second acmag=0
-    let v1b = v($node)
+    let v1b = v($probe)
     let v2b = v(xcore.$second)
     let v1a = {$plot_a}.v1a
     let v2a = {$plot_a}.v2a
