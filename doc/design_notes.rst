@@ -2341,3 +2341,61 @@ has settled, with tests for a kicked record, a reversed ramp and a flag
 that never settles. The ramp bench's step is a parameter: 10 ns for the
 bench and its mismatch samples, 5 ns for the block runs of the model and
 calibration benches.
+
+82. Replica regulator without compensation
+==========================================
+
+*Seen.* The stability bench took the return ratios of the six regulation
+loops of the core halves and left out the replica's, where MR14 holds s34r
+from d4r. With the pair d4r/s34r added, the least regulator margin read
+33.8 deg at tt with the crossover at 6.7 MHz (``signoff sim`` of the
+stability bench on commit 73ad865), against the 45 deg of the row. In a
+scratch transient of the tile at word 634, tt, held in reset, a 2 nA step
+into d4r overshot its final level by 63% of the step and rang on, each
+extremum about 0.2 of the one before.
+
+*Cause.* Each core loop carries a MIM capacitor on its regulator's gate
+node, which sets its dominant pole. d4r carried only drain junctions,
+MR14's gate and wiring, so the replica loop crossed over near 7 MHz, where
+the pole at s34r already takes most of the phase.
+
+*Fix.* XCC7, 0.25 pF (11 um by 11 um, as on the input loops), from d4r to
+vss, in the schematic and at the top of the core's small-capacitor column.
+The drawn core passes DRC and LVS (``signoff run`` of its configuration).
+The replica loop now crosses over at 2.5 to 3.0 MHz with the margins below
+(``signoff sim`` of the stability bench, drawn cells, least of the three
+operating points), and the least regulator margin is again the core's own
+loops'. The same 2 nA step overshoots by 13% with no further extremum. At
+the three corners start-up (0.44, 5.33 and 4.67 us), overload recovery
+(8.49, 8.50 and 7.47 us), the returned words (634, 741, 589) and their
+frequencies (99.90, 98.73 and 101.88 kHz) stayed within 0.1 of their
+values before, and the trial rate ratio moved from -2.52, -3.73
+and +0.90% to -2.42, -3.71 and +1.07% (``signoff sim`` runs of each bench).
+
+.. list-table:: Replica loop margin with XCC7, degrees.
+   :header-rows: 1
+
+   * - Corner
+     - Word
+     - Replica loop
+     - Least regulator loop
+   * - tt
+     - 563
+     - 65.0
+     - 52.1
+   * - ss_cold
+     - 563
+     - 67.0
+     - 54.3
+   * - ff_hot
+     - 563
+     - 62.8
+     - 50.2
+   * - ff_hot
+     - 588
+     - 62.7
+     - 49.8
+   * - ff, 1.62 V, 0 C, res and cap low
+     - 563
+     - 62.8
+     - 51.3

@@ -12,8 +12,10 @@ of those changes (C1 to C7). The fifth lists the faults of the second
 design runs (E1 to E9) and the sixth the review of the plan as changed for
 them (F1 to F10). The seventh is the review of the changed calibration
 sequence and model characterisation (G1 to G8), made by a reviewer who had
-only the specification and the changed plan. Each row names the test or run
-that covers it.
+only the specification and the changed plan. The eighth is the review of
+the calibration mode and the current-balance comparator (H0a to H8), and
+the ninth lists faults found later in the signed-off figures (I1).
+Each row names the test or run that covers it.
 
 1. First review of the plan
 ===========================
@@ -773,3 +775,25 @@ The reviewer found no fault in the mode switches' headroom at ss_cold
 and ff_hot, the coupling of a trip into the pins when the node is held, an
 undefined busy at power-up (the core is held in reset), cal falling at the
 end of a search, or the comparator's power.
+
+9. Faults found in the signed-off figures
+=========================================
+
+The table lists faults found after the calibration mode, in rows that had
+passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - I1
+     - The replica regulator loop, MR14 from d4r to s34r, was never probed
+       and had 33.8 deg at tt.
+     - serious
+     - 0.25 pF MIM from d4r to vss, 62.7 deg or more (design note 82).
+     - stability_regulators at every corner.

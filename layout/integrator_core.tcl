@@ -420,7 +420,7 @@ foreach gate_stub $gate_stubs {
 # Trunks
 # ----------------------------------------------------------------------------
 set ports {vdd vss ib rst ilp iln irp irn itl itr itx yl yr}
-set capacitor_nets {capl capr ilp iln irp irn itl itr vss}
+set capacitor_nets {capl capr ilp iln irp irn itl itr d4r vss}
 
 foreach link $links {
     lassign $link c part net x
@@ -526,7 +526,7 @@ set x_small [expr {$x_res_right + 5.0}]
 set sheet_left [expr {$x_small - 1.5}]
 set avoid [list $y_res_low $y_res_high $y_capr]
 set small [list ilp $comp_side iln $comp_side irp $comp_side irn $comp_side \
-               itl $tune_side itr $tune_side]
+               itl $tune_side itr $tune_side d4r $comp_side]
 set y_small [expr {$y_middle - 32.0}]
 foreach {net side} $small {
     set xc [expr {$x_small + $side / 2.0}]

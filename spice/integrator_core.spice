@@ -36,7 +36,7 @@ XRR  capr plater vss sky130_fd_pr__res_high_po_0p35 l=24                $ twin
 * ----------------------------------------------------------------------------
 * Regulator compensation
 * ----------------------------------------------------------------------------
-* Each regulated input is the dominant pole of its local loop. The tuning
+* Each regulator's gate node is the dominant pole of its local loop. The tuning
 * inputs carry 0.03 pF only, because their lag reaches the output directly
 * and the drawn core adds about 80 fF of wiring to each. With 0.1 pF the
 * drawn tile's loss at ss_cold was 0.045, and with none the itl loop kept
@@ -47,6 +47,7 @@ XCC3 irp vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
 XCC4 irn vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1
 XCC5 itl vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 mult=1              $ 0.03 pF
 XCC6 itr vss sky130_fd_pr__cap_mim_m3_1 w=3.8 l=3.8 mult=1
+XCC7 d4r vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11 mult=1                $ replica regulator, 0.25 pF
 
 * ----------------------------------------------------------------------------
 * Left half
