@@ -1,11 +1,12 @@
-linearity: unity-feedback steps of the whole tile
+linearity: unity-feedback step responses of the whole tile
 * ============================================================================
 * linearity.sp                      unity-feedback step linearity
 * ============================================================================
 .include ../spice/integrator_tile.spice
 .include stimulus.spice
 
-.param word=563 fs=1u
+.param word=563 fs=1u xstep=0 tstep=15u tstop=31u rsource=100meg
+.csparam tstep={tstep} tstop={tstop} tsave={tstep-1u} fs={fs}
 
 * ----------------------------------------------------------------------------
 * Supplies, bias and logic
@@ -26,26 +27,37 @@ Vfp inn outp 0
 Vfn inp outn 0
 
 * ----------------------------------------------------------------------------
-* Steps of 25, 50, 37.5 and 75% of full scale
+* Input step through the source resistance and 10 ns edges
 * ----------------------------------------------------------------------------
-Ixp inp 0 PWL(0 0 15u 0 15.01u {0.125*fs} 35u {0.125*fs} 35.01u {0.25*fs} 55u {0.25*fs} 55.01u {0.1875*fs} 75u {0.1875*fs} 75.01u {0.375*fs})
-Rxp inp 0 100meg
-Ixn inn 0 PWL(0 0 15u 0 15.01u {-0.125*fs} 35u {-0.125*fs} 35.01u {-0.25*fs} 55u {-0.25*fs} 55.01u {-0.1875*fs} 75u {-0.1875*fs} 75.01u {-0.375*fs})
-Rxn inn 0 100meg
+Ixp inp 0 PWL(0 0 {tstep} 0 {tstep+10n} {xstep*fs/2})
+Rxp inp 0 {rsource}
+Ixn inn 0 PWL(0 0 {tstep} 0 {tstep+10n} {-xstep*fs/2})
+Rxn inn 0 {rsource}
 
+* ----------------------------------------------------------------------------
+* Runs from one start
+* ----------------------------------------------------------------------------
+* The run without a step is subtracted from each step run, so what is left
+* of the start's own settling cancels.
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save i(Vfp) i(Vfn)
-tran 10n 95u
-let y = i(Vfp) - i(Vfn)
-meas tran y_zero    avg y from=12u to=15u
-meas tran y_quarter avg y from=32u to=35u
-meas tran y_half    avg y from=52u to=55u
-meas tran y_3eighth avg y from=72u to=75u
-meas tran y_3quart  avg y from=92u to=95u
-let error_pct   = 100*abs((y_half - y_zero) - 2*(y_quarter - y_zero))/1e-6
-let error75_pct = 100*abs((y_3quart - y_zero) - 2*(y_3eighth - y_zero))/1e-6
-echo "error_pct = $&error_pct"
-echo "error75_pct = $&error75_pct"
+set names = ( zero quarter half three_eighths three_quarters )
+set run = 0
+foreach height 0 0.25 0.5 0.375 0.75
+  let next = $run + 1
+  set run = "$&next"
+  set name = $names[$run]
+  alterparam xstep = $height
+  reset
+  tran 10n $&tstop $&tsave
+  let y = i(Vfp) - i(Vfn)
+  wrdata linearity_{$name}.dat y
+  destroy $curplot
+end
+echo "t_step $&tstep" > linearity.par
+echo "full_scale $&fs" >> linearity.par
 .endc
 .end

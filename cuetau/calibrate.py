@@ -299,7 +299,15 @@ def model(context):
             **model_report(settings), **report}
 
 
-BENCHES = {"calibration": calibration, "model": model}
+def linearity(context):
+    """Step linearity at the word that the calibration returns at this corner."""
+    settings, _ = model_parameters(context)
+    word = search(settings)
+    folder, _ = simulate(context, "linearity", "linearity", {"word": word})
+    return {"word": word, **post.linearity_bench(folder)}
+
+
+BENCHES = {"calibration": calibration, "model": model, "linearity": linearity}
 
 
 def main(arguments=None):

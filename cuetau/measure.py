@@ -98,6 +98,62 @@ def function(time, y, t_step, x_step, nphit, capacitance, i_tune):
 
 
 # ------------------------------------------------------------------------------
+# Step linearity (linearity bench)
+# ------------------------------------------------------------------------------
+
+RISE_LOW   = 0.1    # part of the larger step response that is compared
+RISE_HIGH  = 0.9
+PAIR_SPAN  = 0.25   # final values of a pair may stand this far off a ratio of 2
+
+
+def step_responses(reference, small, large, t_step):
+    """Both step responses less the run without a step, on their joined time points.
+
+    Each record is (time, y) of one run, every run from the same start."""
+    records = [check_record(*record) for record in (reference, small, large)]
+    start = max(time[0] for time, _ in records)
+    end = min(time[-1] for time, _ in records)
+    if not start <= t_step < end:
+        raise MeasurementError(f"step at {t_step:g} s is outside the records")
+    grid = np.union1d(records[1][0], records[2][0])
+    grid = np.union1d(grid[(grid > t_step) & (grid < end)], [t_step, end])
+    base = np.interp(grid, *records[0])
+    return grid, np.interp(grid, *records[1]) - base, np.interp(grid, *records[2]) - base
+
+
+def final_value(time, values, t_step):
+    end = time[-1]
+    return mean_over(time, values, end - SETTLED_FRACTION * (end - t_step), end)
+
+
+def step_linearity(reference, small, large, t_step):
+    """Largest |y2 - 2 y1| over the part of the larger step response between
+    10% and 90% of its final value."""
+    time, y1, y2 = step_responses(reference, small, large, t_step)
+    final_small = final_value(time, y1, t_step)
+    final_large = final_value(time, y2, t_step)
+    if final_small == 0 or abs(final_large / final_small - 2) > PAIR_SPAN:
+        raise MeasurementError(f"final values {final_small:.4g} A and {final_large:.4g} A are not a step "
+                               "and its double, in that order")
+
+    rising = final_large > 0
+    start = first_crossing(time, y2, RISE_LOW * final_large, t_step, rising)
+    stop = first_crossing(time, y2, RISE_HIGH * final_large, t_step, rising)
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    error = np.interp(points, time, y2) - 2 * np.interp(points, time, y1)
+    peak = int(np.argmax(np.abs(error)))
+    return {
+        "error":        abs(error[peak]),
+        "error_signed": error[peak],
+        "peak_time":    points[peak] - t_step,
+        "window":       (start - t_step, stop - t_step),
+        "final_small":  final_small,
+        "final_large":  final_large,
+    }
+
+
+# ------------------------------------------------------------------------------
 # Open-loop ramps (ramp bench)
 # ------------------------------------------------------------------------------
 

@@ -27,6 +27,33 @@ def function_bench(folder):
     return measure.function(wave.scale, wave.real("y"), *(par[key] for key in keys))
 
 
+LINEARITY_PAIRS = (   # figure prefix, smaller and larger step
+    ("error",   "quarter",       "half"),
+    ("error75", "three_eighths", "three_quarters"),
+)
+
+
+def linearity_bench(folder):
+    """Largest |y2 - 2 y1| of each step pair, over the 10% to 90% part of the larger step."""
+    par = read_parameters(folder / "linearity.par", ("t_step", "full_scale"))
+    records = {}
+    for name in ("zero", *(step for _, *pair in LINEARITY_PAIRS for step in pair)):
+        wave = read_waveform(folder / f"linearity_{name}.dat")
+        records[name] = (wave.scale, wave.real("y"))
+    figures = {}
+    for prefix, small, large in LINEARITY_PAIRS:
+        pair = measure.step_linearity(records["zero"], records[small], records[large], par["t_step"])
+        figures.update({
+            f"{prefix}_pct":          100 * pair["error"] / par["full_scale"],
+            f"{prefix}_signed_pct":   100 * pair["error_signed"] / par["full_scale"],
+            f"{prefix}_peak_us":      1e6 * pair["peak_time"],
+            f"{prefix}_from_us":      1e6 * pair["window"][0],
+            f"{prefix}_to_us":        1e6 * pair["window"][1],
+            f"{prefix}_final_pct":    100 * pair["final_large"] / par["full_scale"],
+        })
+    return figures
+
+
 def ramp_bench(folder):
     """Ramp fit at the word, and the frequency at which the tile's own trial
     there would leave the controller's count at its target."""
@@ -225,6 +252,7 @@ def noise_bench(folder):
 
 BENCHES = {
     "function":  function_bench,
+    "linearity": linearity_bench,
     "ramp":      ramp_bench,
     "overflow":  overflow_bench,
     "startup":   startup_bench,

@@ -2399,3 +2399,36 @@ and +0.90% to -2.42, -3.71 and +1.07% (``signoff sim`` runs of each bench).
      - 563
      - 62.8
      - 51.3
+
+83. Linearity from settled levels
+=================================
+
+*Seen.* The linearity bench drove a staircase of 25%, 50%, 37.5% and 75% FS
+at word 563, averaged y over the last 3 us of each stair, and compared
+those settled levels. It read 0.003, 0.003 and 0.008% FS at tt, ss_cold
+and ff_hot (0.021, 0.016 and 0.047% FS at 75%), far below the rows.
+
+*Cause.* A settled level in unity feedback follows the input through the
+loop gain, whatever the integrator's nonlinearity, which is the reason that
+the original's measurement compares the two step responses during the
+transient, over the part between 10% and 90% of the final value (Cowan,
+section 5.1, Nonlinearity). The bench measured another quantity than the
+row's |y2 - 2 y1|.
+
+*Fix.* The bench runs at the word that the calibration returns at its
+corner, found by the same block runs and model search as the calibration
+bench. It makes five runs from one start (no step, then steps of 25%, 50%,
+37.5% and 75% FS through 100 Mohm with 10 ns edges, 10 us after the reset
+release), subtracts the run without a step from each, and takes the largest
+abs(y2 - 2 y1) over the part of the larger step response between 10% and
+90% of its final value. Tests cover a pair with a known answer in both
+signs, a linear pair, bumps of both signs in both orders, a bump after the
+90% point, pairs that are not a step and its double, and garbled records.
+On the drawn cells (``signoff sim`` of the bench, commit 5b2d3ce with this
+bench) the row reads 0.393% FS at tt (word 634), 0.343% FS at ss_cold
+(741) and 0.492% FS at ff_hot (589), each peaking about 1.7 us after the
+step, where the 50% step lags more than twice the 25% one. The stretch row
+at 75% reads 1.41, 1.27 and 1.82% FS and is missed. With 1 Gohm in place
+of the 100 Mohm source the row read 0.508% FS at ff_hot (scratch run of the
+same deck at word 589), so the source resistance is an operating condition
+of the row.

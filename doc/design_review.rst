@@ -14,7 +14,7 @@ them (F1 to F10). The seventh is the review of the changed calibration
 sequence and model characterisation (G1 to G8), made by a reviewer who had
 only the specification and the changed plan. The eighth is the review of
 the calibration mode and the current-balance comparator (H0a to H8), and
-the ninth lists faults found later in the signed-off figures (I1).
+the ninth lists faults found later in the signed-off figures (I1 and I2).
 Each row names the test or run that covers it.
 
 1. First review of the plan
@@ -797,3 +797,10 @@ passed.
      - serious
      - 0.25 pF MIM from d4r to vss, 62.7 deg or more (design note 82).
      - stability_regulators at every corner.
+   * - I2
+     - Linearity compared settled levels, where loop gain hides the
+       integrator, and read 0.003 to 0.008% FS.
+     - serious
+     - Step responses compared over 10% to 90% of the larger step, at the
+       returned word (design note 83).
+     - linearity at every corner.

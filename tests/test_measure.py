@@ -65,6 +65,101 @@ def test_step_rejects_nan():
 
 
 # ------------------------------------------------------------------------------
+# Step linearity
+# ------------------------------------------------------------------------------
+
+T_STEP = 10e-6
+
+
+def start_drift(time):
+    # what is left of the reset release, the same in every run
+    return 5e-9 + 3e-9 * np.exp(-time / 3e-6)
+
+
+def step_run(height, tau=TAU, seed=3, extra=None):
+    time = uneven_time(26e-6, seed=seed, start=9e-6)
+    y = start_drift(time) + step(time, T_STEP, height, tau)
+    if extra is not None:
+        y = y + extra(time - T_STEP)
+    return time, y
+
+
+def bump(at, height, width=0.2e-6):
+    return lambda after: height * np.exp(-((after - at) / width) ** 2)
+
+
+def slow_pair_error(height, tau_large):
+    # 2 h (exp(-t/tau) - exp(-t/tau_large)) peaks where its derivative is zero
+    peak = math.log(tau_large / TAU) * TAU * tau_large / (tau_large - TAU)
+    return peak, 2 * height * (math.exp(-peak / TAU) - math.exp(-peak / tau_large))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_linearity_slower_large_step(sign):
+    height, tau_large = sign * 0.25 * FULL_SCALE, 1.05 * TAU
+    figures = measure.step_linearity(step_run(0, seed=4), step_run(height, seed=5),
+                                     step_run(2 * height, tau_large, seed=6), T_STEP)
+    peak, error = slow_pair_error(height, tau_large)
+    assert figures["error"] == pytest.approx(abs(error), rel=2e-3)
+    assert figures["error_signed"] == pytest.approx(error, rel=2e-3)
+    assert figures["peak_time"] == pytest.approx(peak, abs=0.05e-6)
+    assert figures["window"] == pytest.approx((tau_large * math.log(1 / 0.9), tau_large * math.log(10)),
+                                              rel=2e-3)
+    assert figures["final_large"] == pytest.approx(2 * height, rel=1e-4)
+
+
+def test_linearity_linear_pair_is_zero():
+    height = 0.25 * FULL_SCALE
+    figures = measure.step_linearity(step_run(0), step_run(height, seed=7), step_run(2 * height, seed=8), T_STEP)
+    assert figures["error"] < 1e-4 * FULL_SCALE
+
+
+@pytest.mark.parametrize("first, second", [(0.015, -0.01), (-0.015, 0.01)])
+def test_linearity_takes_the_larger_magnitude(first, second):
+    height = 0.25 * FULL_SCALE
+    extra = lambda after: bump(1e-6, first * FULL_SCALE)(after) + bump(2.5e-6, second * FULL_SCALE)(after)
+    figures = measure.step_linearity(step_run(0), step_run(height), step_run(2 * height, extra=extra), T_STEP)
+    assert figures["error"] == pytest.approx(0.015 * FULL_SCALE, rel=1e-2)
+    assert figures["error_signed"] == pytest.approx(first * FULL_SCALE, rel=1e-2)
+    assert figures["peak_time"] == pytest.approx(1e-6, abs=0.03e-6)
+
+
+def test_linearity_window_ends_at_90_percent():
+    height = 0.25 * FULL_SCALE
+    late = bump(8e-6, 0.05 * FULL_SCALE)
+    figures = measure.step_linearity(step_run(0), step_run(height), step_run(2 * height, extra=late), T_STEP)
+    assert figures["error"] < 1e-4 * FULL_SCALE
+
+
+@pytest.mark.parametrize("small, large", [(0.5, 0.25), (0.25, 0.25), (0.25, -0.5)])
+def test_linearity_needs_a_step_and_its_double(small, large):
+    with pytest.raises(MeasurementError):
+        measure.step_linearity(step_run(0), step_run(small * FULL_SCALE), step_run(large * FULL_SCALE), T_STEP)
+
+
+def test_linearity_large_step_never_settles():
+    with pytest.raises(MeasurementError):
+        measure.step_linearity(step_run(0), step_run(0.25 * FULL_SCALE),
+                               step_run(0.5 * FULL_SCALE, tau=40 * TAU), T_STEP)
+
+
+@pytest.mark.parametrize("t_step", [5e-6, 26e-6])
+def test_linearity_step_outside_records(t_step):
+    with pytest.raises(MeasurementError):
+        measure.step_linearity(step_run(0), step_run(0.25 * FULL_SCALE), step_run(0.5 * FULL_SCALE), t_step)
+
+
+def test_linearity_rejects_nan_and_empty():
+    time, y = step_run(0.5 * FULL_SCALE)
+    y[50] = np.nan
+    with pytest.raises(MeasurementError):
+        measure.step_linearity(step_run(0), step_run(0.25 * FULL_SCALE), (time, y), T_STEP)
+    with pytest.raises(MeasurementError):
+        measure.step_linearity((np.array([]), np.array([])), step_run(0.25 * FULL_SCALE),
+                               step_run(0.5 * FULL_SCALE), T_STEP)
+
+
+# ------------------------------------------------------------------------------
 # Ramp (open-loop linear ODE)
 # ------------------------------------------------------------------------------
 

@@ -171,6 +171,44 @@ def test_ramp_flag_after_the_half_fails(capsys, tmp_path):
     assert "positive" in message
 
 
+LINEARITY_STEPS = {"zero": 0, "quarter": 0.25, "half": 0.5, "three_eighths": 0.375, "three_quarters": 0.75}
+
+
+def linearity_folder(folder, slow=1.0, leave_out=None):
+    """Step runs from 15 us, the larger step of each pair slower by the given factor."""
+    time = np.linspace(14e-6, 31e-6, 3401)
+    after = np.clip(time - 15e-6, 0, None)
+    for name, height in LINEARITY_STEPS.items():
+        if name == leave_out:
+            continue
+        tau = 1.6e-6 * (slow if name in ("half", "three_quarters") else 1.0)
+        y = 4e-9 + height * FS * (1 - np.exp(-after / tau))
+        write_waveform(folder / f"linearity_{name}.dat", ("time", "y"), time, y)
+    write_parameters(folder / "linearity.par", t_step=15e-6, full_scale=FS)
+
+
+def test_linearity(capsys, tmp_path):
+    linearity_folder(tmp_path, slow=1.02)
+    code, figures, _ = run(capsys, "linearity", str(tmp_path))
+    assert code == 0
+    # 2 h (exp(-t/1.02 tau) - exp(-t/tau)) at its peak, h of 25% and 37.5% FS
+    peak = math.log(1.02) * 1.6e-6 * 1.02 / 0.02
+    scale = 2 * (math.exp(-peak / 1.632e-6) - math.exp(-peak / 1.6e-6))
+    assert figures["error_pct"] == pytest.approx(25 * scale, rel=1e-2)
+    assert figures["error75_pct"] == pytest.approx(37.5 * scale, rel=1e-2)
+    assert figures["error_signed_pct"] < 0
+    assert figures["error_peak_us"] == pytest.approx(peak * 1e6, abs=0.02)
+    assert figures["error_final_pct"] == pytest.approx(50, rel=1e-3)
+    assert figures["error75_final_pct"] == pytest.approx(75, rel=1e-3)
+
+
+def test_linearity_needs_the_run_without_step(capsys, tmp_path):
+    linearity_folder(tmp_path, leave_out="zero")
+    code, figures, message = run(capsys, "linearity", str(tmp_path))
+    assert code != 0 and not figures
+    assert "linearity_zero.dat" in message
+
+
 def write_sweeps(folder, stem, positive, negative, release=None):
     """Ramps from 0.8 to 1.2 FS, and back to 0.5 FS where a release is given."""
     if release is None:

@@ -42,7 +42,7 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.88 (word 634) | 98.70 (word 741) | 101.80 (word 589) | met |
-| Linearity, steps of 25% and 50% (% FS) | 0.5 | 0.003 | 0.003 | 0.008 | met |
+| Linearity, steps of 25% and 50%, at the returned word (% FS) | 0.5 | 0.393 | 0.343 | 0.492 | met |
 | Loss g, open-loop ramp at the word of 100 kHz | -0.02 to 0.02 | 0.0210 | 0.0207 | 0.0216 | missed |
 | Loss g, 20 mismatch samples | -0.02 to 0.02 | 0.0007 to 0.035, 12 outside | | | missed |
 | Input offset sigma, 20 samples (% FS) | 2 | 1.57 | | | met |
@@ -59,7 +59,7 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 | Controller bench failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
 | Controller flow: violations, setup and hold slack (ns) | 0, 0 min., 0 min. | 0, 0.762, 0.199 | | | met |
 | Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.88 | 98.70 | 101.80 | met |
-| Stretch: linearity at 75% (% FS) | 0.5 | 0.021 | 0.016 | 0.047 | met |
+| Stretch: linearity at 75% (% FS) | 0.5 | 1.41 | 1.27 | 1.82 | missed |
 | Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 100.23 | 99.21 | 101.80 | met |
 | Stretch: the same within 2% (kHz) | 98 to 102 | 100.23 | 99.21 | 101.80 | met |
 | Frequency from each mismatch sample's own trial at its word (kHz, project row) | 95 to 105 | 98.16 to 103.2, 20 samples | | | met |
@@ -78,10 +78,13 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 
 Every figure comes from `.ci/run` on a clean clone of commit bf2125d with
 an empty HOME (SIGNOFF OPEN, 33.7 minutes on 8 cores and 217
-core-minutes, of which 1912 s for the tile's sign-off run). The ramp bench moves from
-word 563 to the word that puts its first ramp at 100 kHz, fits the loss
-there and then runs one calibration trial at that word (design note 68),
-while the other tile benches run at word 563. The calibration, model and
+core-minutes, of which 1912 s for the tile's sign-off run), except the
+linearity rows, which come from `signoff sim` runs of the linearity bench
+on the cells of commit 5b2d3ce. The ramp bench moves from word
+563 to the word that puts its first ramp at 100 kHz, fits the loss there
+and then runs one calibration trial at that word (design note 68). The
+linearity bench runs at the word that the calibration returns at its
+corner, and the other tile benches at word 563. The calibration, model and
 trial benches and the ramp bench's trial run the comparator in calibration
 mode (cal high), every other bench in use (cal low). The model row gives the worse of the two trial
 halves at word 512, with the controller in d_cosim on the transistor tile.
