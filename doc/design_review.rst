@@ -14,7 +14,7 @@ them (F1 to F10). The seventh is the review of the changed calibration
 sequence and model characterisation (G1 to G8), made by a reviewer who had
 only the specification and the changed plan. The eighth is the review of
 the calibration mode and the current-balance comparator (H0a to H8), and
-the ninth lists faults found later in the signed-off figures (I1 and I2).
+the ninth lists faults found later in the signed-off figures (I1 to I3).
 Each row names the test or run that covers it.
 
 1. First review of the plan
@@ -804,3 +804,10 @@ passed.
      - Step responses compared over 10% to 90% of the larger step, at the
        returned word (design note 83).
      - linearity at every corner.
+   * - I3
+     - The datasheet compared a loss of -0.009 to -0.004 with the original
+       and did not name the ramp or fit window behind g.
+     - minor
+     - Section 3 figures, marked missed, and the ramp's input and window
+       stated once.
+     - datasheet sections 3 and 6.5.

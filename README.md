@@ -80,7 +80,12 @@ Every figure comes from `.ci/run` on a clean clone of commit bf2125d with
 an empty HOME (SIGNOFF OPEN, 33.7 minutes on 8 cores and 217
 core-minutes, of which 1912 s for the tile's sign-off run), except the
 linearity rows, which come from `signoff sim` runs of the linearity bench
-on the cells of commit 5b2d3ce. The ramp bench moves from word
+on the cells of commit 5b2d3ce. The loss g and the calibrated frequency
+are fitted to dy/dt = (x - g y)/tau on two open-loop ramps, x = +0.25 FS
+and then -0.25 FS, each from a reset release and fitted from 0.5 to 3 us
+after it, where abs(y) runs from about 0.07 to 0.45 FS. The fitted g grows
+with the range of y that the fit spans, because the open-loop rate falls
+toward full scale. The ramp bench moves from word
 563 to the word that puts its first ramp at 100 kHz, fits the loss there
 and then runs one calibration trial at that word (design note 68). The
 linearity bench runs at the word that the calibration returns at its
