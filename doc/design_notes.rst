@@ -2432,3 +2432,32 @@ at 75% reads 1.41, 1.27 and 1.82% FS and is missed. With 1 Gohm in place
 of the 100 Mohm source the row read 0.508% FS at ff_hot (scratch run of the
 same deck at word 589), so the source resistance is an operating condition
 of the row.
+
+84. New mismatch draws and a flag that rises again after its release
+=====================================================================
+
+*Seen.* In the clean-clone ``.ci/run`` of commit 983b18b every sample-level
+figure at tt moved against the run of bf2125d although only XCC7 (design
+note 82) had been added to the circuits: the offset sigma went from 1.57 to
+1.31% FS, the loss over the samples from 0.0007 to 0.035 to 0.0082 to
+0.035, and the overflow post refused sample 15 ("flag switches 4 times").
+In that sample's return ramp at the pins the negative flag falls at
+-0.80 FS, rises again 0.53 us later at -0.83 FS and falls at -0.74 FS. The
+four threshold-sigma rows are therefore not measured. Over the other 19
+samples their sigma is 1.99 and 2.01% FS at the pins and 1.30 and 1.24% FS
+in calibration mode.
+
+*Cause.* The mismatch draws are taken device by device in netlist order,
+so a device added in the core hands every later device of the tile another
+draw, and the 20 fixed-seed samples are 20 other tiles. The second rise is
+not yet explained. Read against a line through y over the 2 us before each
+release, y leaves its ramp after the release by up to 3.6% FS at tt
+without mismatch, 9.6% FS in sample 15 and 13.5% FS in sample 3, whose
+flag does not rise again. The release switches two threshold units back on
+and the follower off, and in use the pin devices sink into the compare
+nodes, but that path was not checked.
+
+*Fix.* Open. The sample stays in, and its miss is listed with the
+threshold-sigma rows and as its own open item (overflow-release-retrip).
+The ramp bench's trial of the same sample, in calibration mode, counted
+both halves (its ugf_mismatch_self value is 101.07 kHz).

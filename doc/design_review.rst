@@ -14,7 +14,7 @@ them (F1 to F10). The seventh is the review of the changed calibration
 sequence and model characterisation (G1 to G8), made by a reviewer who had
 only the specification and the changed plan. The eighth is the review of
 the calibration mode and the current-balance comparator (H0a to H8), and
-the ninth lists faults found later in the signed-off figures (I1 to I3).
+the ninth lists faults found later in the signed-off figures (I1 to I4).
 Each row names the test or run that covers it.
 
 1. First review of the plan
@@ -811,3 +811,9 @@ passed.
      - Section 3 figures, marked missed, and the ramp's input and window
        stated once.
      - datasheet sections 3 and 6.5.
+   * - I4
+     - In one mismatch sample the negative flag rises again 0.53 us after
+       its release, and the release moves y by 3.6% FS at tt.
+     - serious
+     - Open (design note 84).
+     - overflow rows over 20 samples (not measured).

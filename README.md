@@ -41,46 +41,48 @@ marked "missed" stands in `signoff/pending` with its figure and reason.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.88 (word 634) | 98.70 (word 741) | 101.80 (word 589) | met |
+| Unity-gain frequency after calibration (kHz) | 95 to 105 | 99.90 (word 634) | 98.73 (word 741) | 101.88 (word 589) | met |
 | Linearity, steps of 25% and 50%, at the returned word (% FS) | 0.5 | 0.393 | 0.343 | 0.492 | met |
-| Loss g, open-loop ramp at the word of 100 kHz | -0.02 to 0.02 | 0.0210 | 0.0207 | 0.0216 | missed |
-| Loss g, 20 mismatch samples | -0.02 to 0.02 | 0.0007 to 0.035, 12 outside | | | missed |
-| Input offset sigma, 20 samples (% FS) | 2 | 1.57 | | | met |
+| Loss g, open-loop ramp at the word of 100 kHz | -0.02 to 0.02 | 0.0214 | 0.0208 | 0.0223 | missed |
+| Loss g, 20 mismatch samples | -0.02 to 0.02 | 0.0082 to 0.035, 10 outside | | | missed |
+| Input offset sigma, 20 samples (% FS) | 2 | 1.31 | | | met |
 | Output noise, 1 kHz to 1 MHz (nA) | 2 | 2.46 (27 C), 2.52 (85 C) | | | missed |
-| Overflow threshold, positive (% FS) | 89 to 91 | 90.32 | 90.71 | 90.15 | met |
-| Overflow threshold, negative (% FS) | 89 to 91 | 90.29 | 90.73 | 90.16 | met |
+| Overflow threshold, positive (% FS) | 89 to 91 | 90.32 | 90.71 | 90.13 | met |
+| Overflow threshold, negative (% FS) | 89 to 91 | 90.29 | 90.73 | 90.17 | met |
 | Supply power (uW) | 50 | 37.4 | | | met |
 | Time constant over n phi_t C / I_TUNE | 0.9 to 1.1 | 1.040 | | | met |
 | Final error of a 50% step in unity feedback (% FS) | 2 | 0.018 | 0.053 | 0.002 | met |
 | Least regulator phase margin (deg) | 45 | 52.1 | 54.3 | 50.2 | met |
 | Common-mode feedback phase margin (deg) | 45 | 80.6 | 84.4 | 76.2 | met |
-| Settling after power-up and reset release (us) | 20 | 0.44 | 5.34 | 4.62 | met |
-| Model against transistors, time to overflow, worse half (%) | 1 | 0.16 | 0.30 | 0.59 | met |
+| Settling after power-up and reset release (us) | 20 | 0.44 | 5.33 | 4.67 | met |
+| Model against transistors, time to overflow, worse half (%) | 1 | 0.16 | 0.32 | 0.57 | met |
 | Controller bench failures and unknown outputs after reset | 0 | 0 and 0 | | | met |
 | Controller flow: violations, setup and hold slack (ns) | 0, 0 min., 0 min. | 0, 0.762, 0.199 | | | met |
-| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.88 | 98.70 | 101.80 | met |
+| Stretch: calibrated frequency within 2% (kHz) | 98 to 102 | 99.90 | 98.73 | 101.88 | met |
 | Stretch: linearity at 75% (% FS) | 0.5 | 1.41 | 1.27 | 1.82 | missed |
-| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 100.23 | 99.21 | 101.80 | met |
-| Stretch: the same within 2% (kHz) | 98 to 102 | 100.23 | 99.21 | 101.80 | met |
-| Frequency from each mismatch sample's own trial at its word (kHz, project row) | 95 to 105 | 98.16 to 103.2, 20 samples | | | met |
-| Stretch: the same within 2% (kHz) | 98 to 102 | 98.16 to 103.2, 3 outside | | | missed |
-| Flag delay against the count offset's -20 ns (ns, project row) | -30 to 30 | -11.6 | -11.5 | +21.2 | met |
-| Calibration-mode threshold, positive (% FS, project row) | 89 to 91 | 90.20 | 90.50 | 90.03 | met |
-| Calibration-mode threshold, negative (% FS, project row) | 89 to 91 | 90.16 | 90.52 | 90.08 | met |
-| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | -2.52 | -3.73 | +0.90 | missed |
+| Frequency from the transistor trial count (kHz, project row) | 95 to 105 | 100.25 | 99.24 | 101.88 | met |
+| Stretch: the same within 2% (kHz) | 98 to 102 | 100.25 | 99.24 | 101.88 | met |
+| Frequency from each mismatch sample's own trial at its word (kHz, project row) | 95 to 105 | 98.01 to 103.55, 20 samples | | | met |
+| Stretch: the same within 2% (kHz) | 98 to 102 | 98.01 to 103.55, 3 outside | | | missed |
+| Flag delay against the count offset's -20 ns (ns, project row) | -30 to 30 | -11.7 | -11.7 | +21.6 | met |
+| Calibration-mode threshold, positive (% FS, project row) | 89 to 91 | 90.20 | 90.50 | 90.05 | met |
+| Calibration-mode threshold, negative (% FS, project row) | 89 to 91 | 90.17 | 90.52 | 90.09 | met |
+| Trial rate 0.8 to 0.9 FS against 0.2 to 0.3 FS (%, project row) | -2 to 2 | -2.42 | -3.71 | +1.07 | missed |
 | Excess phase of the loop gain at 100 kHz (deg, project row) | 10 | 20.7 | 20.8 | 21.9 | missed |
-| Overload recovery (us, project row) | 10 | 8.48 | 8.50 | 7.47 | met |
+| Overload recovery (us, project row) | 10 | 8.49 | 8.50 | 7.47 | met |
 | DAC settling after a word step (%, project row) | 0.2 | 0.005 | 0.008 | 0.005 | met |
 | Reset buffer margin (deg, project row) | 45 | 104.5 | 108.0 | 100.9 | met |
 | Comparator clamp loop phase margin (deg, project row) | 45 | 31.6 | 15.3 | 44.0 | missed |
-| Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | 1.82 (positive), 1.52 (negative) | | | missed |
-| Calibration-mode threshold sigma, 20 samples (% FS, project rows) | 0.3 | 1.08 (positive), 0.97 (negative) | | | missed |
+| Overflow threshold sigma, 20 samples (% FS, project rows) | 0.3 | not measured (sample 15 has no value); 1.99 (positive), 2.01 (negative) over the other 19 | | | missed |
+| Calibration-mode threshold sigma, 20 samples (% FS, project rows) | 0.3 | not measured (sample 15 has no value); 1.30 (positive), 1.24 (negative) over the other 19 | | | missed |
 
-Every figure comes from `.ci/run` on a clean clone of commit bf2125d with
-an empty HOME (SIGNOFF OPEN, 33.7 minutes on 8 cores and 217
-core-minutes, of which 1912 s for the tile's sign-off run), except the
-linearity rows, which come from `signoff sim` runs of the linearity bench
-on the cells of commit 5b2d3ce. The loss g and the calibrated frequency
+Every figure comes from `.ci/run` on a clean clone of commit 983b18b with
+an empty HOME (SIGNOFF OPEN, 13.1 minutes on 8 cores, of which 733 s for
+the tile's sign-off run). In mismatch sample 15 the negative flag rises
+again after its release on the return ramp, so the overflow bench gives
+that sample no value and the four threshold-sigma rows are not measured;
+the table gives their sigma over the other 19 samples (design note 84).
+The loss g and the calibrated frequency
 are fitted to dy/dt = (x - g y)/tau on two open-loop ramps, x = +0.25 FS
 and then -0.25 FS, each from a reset release and fitted from 0.5 to 3 us
 after it, where abs(y) runs from about 0.07 to 0.45 FS. The fitted g grows
@@ -114,7 +116,7 @@ corners (the same `.ci/run`, `signoff run signoff/CELL.toml`).
 
 | Cell | Area (um2) | Wiring (fF) | Block row | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| integrator_core | 35248 | 2415 | time constant at 110 nA, 1.2 to 2.2 us | 1.58 | 1.76 | 1.52 |
+| integrator_core | 35248 | 2435 | time constant at 110 nA, 1.2 to 2.2 us | 1.58 | 1.76 | 1.52 |
 | input_mirror | 541 | 113 | copy error, at most 1% | 0.013 | 0.097 | 0.075 |
 | output_mirror | 745 | 116 | copy error, at most 1% | 0.40 | 0.80 | 0.32 |
 | cmfb | 5744 | 568 | split error, -2 to 2 nA | 1.38 | 1.32 | 0.49 |
@@ -204,8 +206,9 @@ The open items are listed in `signoff/pending`, each with its figure and
 reason; continuous integration prints the list. The main ones are the loss
 at every corner and over the mismatch samples, which follows the tile's
 early rate after the reset release, the overflow thresholds' mismatch
-(about 1% FS sigma in calibration mode, from the bias cell's threshold
-current), the comparator's clamp loop, whose phase margin falls to 15 to
+(about 1.3% FS sigma in calibration mode, from the bias cell's threshold
+current) and a flag that rises again after its release in one mismatch
+sample, the comparator's clamp loop, whose phase margin falls to 15 to
 44 deg near its trip, the output noise (the tuning devices alone give
 about 1.7 nA), the open-loop rate near full scale, the loop's excess
 phase, the tile benches that still run at word 563 instead of the
